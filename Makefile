@@ -1,0 +1,39 @@
+# Shiquad build and verification
+
+CONFIGS := signoff/shiquad.toml
+CORNERS := tt,ss_cold,ff_hot
+SIM := signoff sim signoff/shiquad.toml
+
+.PHONY: all system test unit signoff corners crossings clean
+
+# whole-circuit transient at the typical corner
+all: system
+
+system:
+	$(SIM) system --corner tt
+	@grep -h "mode window" build/signoff/shiquad.sim.system/spec/system/tt/run.log
+
+# unit tests, then the whole sign-off on every configuration
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+# every bench at every corner, recorded under runs/
+corners:
+	mkdir -p runs
+	$(SIM) bp bs thd noise stab modes trim startup ota --corner $(CORNERS) | tee runs/corners.txt
+
+# block benches at the crossings of the specification's ranges
+crossings:
+	mkdir -p runs
+	( $(SIM) ota startup dac decoder --corner ss_cold --at vdd=1.98 ; \
+	  $(SIM) ota startup dac decoder --corner ff_hot --at vdd=1.62 ) | tee runs/crossings.txt
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+* Loop core, three OTAs and C1, C2
+.subckt loop_core vin vref v1 v2 t1 t2 t3 ib1 ib2 ib3 vdd vss
+
+* Damp v1 and feed v2 back into it
+XOTA1 vin v1 v1 t1 ib1 vdd vss ota
+XOTA3 vref v2 v1 t3 ib3 vdd vss ota
+
+* Integrate v1 into v2
+XOTA2 v1 vref v2 t2 ib2 vdd vss ota
+
+* Build C1 and C2 from eight 1.25 pF units each, bottom plates on vss
+XC1U1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC1U2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC1U3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC1U4 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC1U5 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC1U6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC1U7 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC1U8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC2U1 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC2U2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC2U3 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC2U4 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC2U5 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC2U6 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC2U7 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC2U8 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+
+* Estimated wire loads
+Cwv1 v1 vss 10f
+Cwv2 v2 vss 10f
+.ends loop_core

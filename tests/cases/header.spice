@@ -1,0 +1,4 @@
+.include /models/example.spice
+.option seed=1 reltol=1e-4
+.temp -40
+.param vdd=1.62
