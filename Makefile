@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners crossings clean
+.PHONY: all system test unit signoff corners review crossings clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -28,6 +28,14 @@ signoff:
 corners:
 	mkdir -p runs
 	$(SIM) bp bs thd noise stab modes trim startup ota --corner $(CORNERS) | tee runs/corners.txt
+
+# the runs that cover the findings of the plan's design review
+review:
+	mkdir -p runs
+	( $(SIM) ota --corner ss_cold ; \
+	  $(SIM) ota --corner tt --at vdd=1.62 ; \
+	  $(SIM) bs stab noise --corner $(CORNERS) ; \
+	  $(SIM) idd --corner tt ) | tee runs/review.txt
 
 # block benches at the crossings of the specification's ranges
 crossings:

@@ -83,7 +83,7 @@ while k < 4
   let k = k + 1
 end
 
-* a mode passes when every point lies within 0.1 + 0.1 |expected|
+* a mode passes when every point lies within 0.1 + 0.1 |expected|, under half the distance to any other mode's shape
 let bp_err = worst[0]
 let lp_err = worst[1]
 let hp_err = worst[2]

@@ -89,6 +89,24 @@ op
 let tail_margin_mv = (v(xdut.tail) - @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 print tail_margin_mv
 
+* Repeat gm and HD3 at that current, as a trimmed code at ss_cold asks
+ac lin 1 1k 1k
+let gm_trim_us = abs(i(vo1))*1e6
+print gm_trim_us
+alterparam vdiff=0.05
+reset
+tran 5n 30u 10u 5n
+linearize i(vo1)
+let npts = length(time)
+let x = i(vo1)[0,npts-2]
+let t = time[0,npts-2]
+let w = 2*pi*1e5
+let h1 = sqrt(mean(x*sin(w*t))^2 + mean(x*cos(w*t))^2)
+let h3 = sqrt(mean(x*sin(3*w*t))^2 + mean(x*cos(3*w*t))^2)
+let hd3_trim_dbc = db(h3/h1)
+print hd3_trim_dbc
+alterparam vdiff=0
+
 * Repeat the transconductance with out2 parked at vss, as the tap selector leaves it
 alterparam ibias=10u
 alterparam dip=0

@@ -39,6 +39,7 @@ let exp_im[3] = -0.4992
 let exp_re[4] = 0.0644
 let exp_im[4] = -0.9979
 compose start values 20u 30u 40u 50u 60u
+* 0.3 is under half of 0.68, the least distance between two modes' gains here, so no other mode can pass
 let tolerance = 0.3
 let modes_ok = 0
 let n = 0

@@ -28,7 +28,23 @@ Shiquad adds one block to the published circuit: OTA5, a replica of gm1 on the b
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/shiquad.toml` (its spec/table.md) on the first-cut schematic with estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). No layout has been extracted yet, so the rows that the specification judges on extracted transistors are met on the schematic only. Open items are listed in signoff/pending.
+
+| Row | Limit | Worst (schematic) | At | Status |
+|---|---|---|---|---|
+| Band-pass f0 after trim | 0.85 to 1.15 MHz | 1.021 MHz (0.987 to 1.021) | ss_cold | met on the schematic |
+| Band-pass Q, nominal codes | 0.85 to 1.20 | 1.031 (1.029 to 1.031) | ff_hot | met on the schematic |
+| Band-stop notch depth | at least 20 dB | 32.3 dB | ff_hot | met on the schematic |
+| Notch depth, 30 mismatch samples | at least 20 dB | 32.1 dB | tt | met on the schematic |
+| Low-pass THD, 100 mVpp at 200 kHz | at most -38 dBc | -41.9 dBc | ss_cold | met on the schematic |
+| Low-pass output noise, 10 kHz to 5 MHz | at most 150 uVrms | 193 uVrms (146 to 193) | ff_hot | missed, pending |
+| Supply current, nominal codes | at most 350 uA | 260 uA | tt | met on the schematic |
+| Bias settling from a 1 us ramp | at most 10 us | 1.0 us | ss_cold | met on the schematic |
+| I-V converter phase margin | at least 45 deg | 85.3 deg | ff_hot | met on the schematic |
+| Whole-circuit transient, modes whose gains match | 5 | 5 | tt | met on the schematic |
+| Five mode shapes to 2 f0 (AC) | 5 | 5 | every corner | met on the schematic |
+| Model against transistors | at most 3% | not built | | pending |
+| Control logic bench, reset and flow | | not built | | pending |
 
 ## Pins and modes
 
@@ -61,7 +77,10 @@ You need ngspice 45, Tcl 8.6 with tcltest, the sky130A PDK under `$PDK_ROOT`, an
 | `make` | runs the whole-circuit transient at the typical corner and prints the gain of each mode |
 | `make test` | runs the Tcl unit tests and `signoff run` on every configuration in signoff/ |
 | `make corners` | every bench at every corner, recorded in runs/corners.txt |
+| `make review` | the runs that cover the design review's findings, recorded in runs/review.txt |
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, recorded in runs/crossings.txt |
 | `signoff sim signoff/shiquad.toml BENCH --corner tt` | one bench at one corner while you work |
 
 The benches are plain ngspice decks in benches/. Every bench prints its figures as `name = number`. The trim search (tools/trim.tcl) and the noise report (tools/noise_report.tcl) are Tcl, tested by tests/all.tcl.
+
+The design review of the plan, with the run that covers each finding, is in doc/design_review.rst, and the design failures met on the way are in doc/failures.md.
