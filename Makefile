@@ -11,7 +11,7 @@ all: system
 
 system:
 	$(SIM) system --corner tt
-	@grep -h "mode window" build/signoff/shiquad.sim.system/spec/system/tt/run.log
+	@grep -h -E "^(bp|lp|hp|bs|ap) gain" build/signoff/shiquad.sim.system/spec/system/tt/run.log
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff

@@ -7,7 +7,7 @@ Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vmid mid 0 dc {vdd/2} pwl(0 0 1u {vdd/2})
 Vsig sig mid dc 0
 
-* modes 1, 0, 2, 3, 4 in 10 us windows from 20 us, 1 ns edges
+* modes 1, 0, 2, 3 and 4, held until 30, 40, 50, 60 and 70 us, 1 ns edges
 vmode_2n mode_2n 0 dc {vdd} pwl(0 0 1u {vdd} 60u {vdd} 60.001u 0)
 vmode_1n mode_1n 0 dc {vdd} pwl(0 0 1u {vdd} 40u {vdd} 40.001u 0 60u 0 60.001u {vdd})
 vmode_0n mode_0n 0 dc 0 pwl(0 0 30u 0 30.001u {vdd} 40u {vdd} 40.001u {vdd} 50u {vdd} 50.001u 0 60u 0 60.001u {vdd})

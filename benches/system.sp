@@ -43,7 +43,7 @@ compose start values 20u 30u 40u 50u 60u
 let tolerance = 0.3
 let modes_ok = 0
 let n = 0
-while n < 5
+foreach mode bp lp hp bs ap
   let t1 = start[$&n]
   let t2 = start[$&n] + 5u
   meas tran pis integ is from=$&t1 to=$&t2
@@ -54,7 +54,7 @@ while n < 5
   let g_re = (pos*pis + poc*pic)/den
   let g_im = (poc*pis - pos*pic)/den
   let err = sqrt((g_re - exp_re[$&n])^2 + (g_im - exp_im[$&n])^2)
-  echo "mode window $&n gain $&g_re $&g_im error $&err"
+  echo "$mode gain $&g_re $&g_im error $&err"
   if err < tolerance
     let modes_ok = modes_ok + 1
   end
