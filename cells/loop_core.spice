@@ -9,22 +9,22 @@ XOTA3 vref v2 v1 t3 ib3 vdd vss ota
 XOTA2 v1 vref v2 t2 ib2 vdd vss ota
 
 * Build C1 and C2 from eight 1.25 pF units each, bottom plates on vss
-XC1U1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC1U2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC1U3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC1U4 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC1U5 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC1U6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC1U7 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC1U8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC2U1 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC2U2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC2U3 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC2U4 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC2U5 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC2U6 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC2U7 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XC2U8 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XC1U1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF unit at 2.0 fF/um2 and 0.15 fF/um, under Magic's 30 um generator limit
+XC1U2 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC1U3 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC1U4 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC1U5 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC1U6 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC1U7 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC1U8 v1 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC2U1 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ 1.25 pF unit at 2.0 fF/um2 and 0.15 fF/um, under Magic's 30 um generator limit
+XC2U2 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC2U3 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC2U4 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC2U5 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC2U6 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC2U7 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
+XC2U8 v2 vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ as the first unit
 
 * Estimated wire loads
 Cwv1 v1 vss 10f

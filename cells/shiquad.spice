@@ -29,14 +29,14 @@ xsel t1 t2 t3 t5 vout s1 s1_b s2 s2_b s3 s3_b s5 s5_b vdd vss tap_selector
 
 * vref reservoir, nine NMOS gate capacitors of 5.6 pF each at 0.9 V
 xcref1 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ 750 um2 of gate, l at the model's largest bin
-xcref2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref3 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref4 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref5 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref6 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref7 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref8 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref9 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
+xcref2 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ as xcref1
+xcref3 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ as xcref1
+xcref4 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ as xcref1
+xcref5 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ as xcref1
+xcref6 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ as xcref1
+xcref7 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ as xcref1
+xcref8 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ as xcref1
+xcref9 vss vref vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6 $ as xcref1
 
 * estimated wire loads
 cw_iref iref vss 5f
