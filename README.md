@@ -66,7 +66,7 @@ The figures below come from `signoff run signoff/shiquad.toml` (its spec/table.m
 | 3 | band-stop | t1 | +1 away from f0, notch at f0 |
 | 4 | all-pass | t1 + t5 | magnitude 1 |
 
-A code or mode change is a step that you wait out (under 10 us). The f0 code is trimmed once per part at 27 C and 1.8 V to bring the band-pass centre to 1 MHz, and is then held over temperature and supply.
+A mode change is a step that you wait out: the whole-circuit transient measures each mode 5 us after its edge. A code change must be waited out too. Its settling has not been simulated yet, and the f0 DAC's mirror gate (about 25 pF) makes the lowest codes the slowest. The f0 code is trimmed once per part at 27 C and 1.8 V to bring the band-pass centre to 1 MHz, and is then held over temperature and supply.
 
 ## Running it
 
