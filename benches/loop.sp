@@ -13,10 +13,10 @@ Rin sig vin 1k
 Rref mid vref 10k
 Cref vref 0 50p
 
-* Bias each OTA with 10 uA and hold the taps at vdd/2
-Iib1 vdd ib1 10u
-Iib2 vdd ib2 10u
-Iib3 vdd ib3 10u
+* Bias each OTA with 4 uA (code 31) and hold the taps at vdd/2
+Iib1 vdd ib1 4u
+Iib2 vdd ib2 4u
+Iib3 vdd ib3 4u
 Vt1 t1 0 dc {vcm}
 Vt2 t2 0 dc {vcm}
 Vt3 t3 0 dc {vcm}

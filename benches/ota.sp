@@ -1,7 +1,7 @@
 OTA bench at the loop's load
 .include ../cells/ota.spice
 
-.param vcm={vdd/2} dip=0 ibias=10u acin=1 acout=0 vdiff=0 fsig=100k park=0
+.param vcm={vdd/2} dip=0 ibias=4u acin=1 acout=0 vdiff=0 fsig=100k park=0
 
 Vdd vdd 0 {vdd}
 Iib vdd ib {ibias}
@@ -80,9 +80,9 @@ let h3 = sqrt(mean(x*sin(3*w*t))^2 + mean(x*cos(3*w*t))^2)
 let hd3_dbc = db(h3/h1)
 print hd3_dbc
 
-* Check the tail margin at 13.5 uA with a 25 mV common-mode dip
+* Check the tail margin at 1.35 times the nominal 4 uA bias (5.4 uA) with a 25 mV common-mode dip
 alterparam vdiff=0
-alterparam ibias=13.5u
+alterparam ibias=5.4u
 alterparam dip=0.025
 reset
 op
@@ -108,7 +108,7 @@ print hd3_trim_dbc
 alterparam vdiff=0
 
 * Repeat the transconductance with out2 parked at vss, as the tap selector leaves it
-alterparam ibias=10u
+alterparam ibias=4u
 alterparam dip=0
 alterparam park=1
 reset

@@ -50,8 +50,8 @@ XMBS6 sum f0_6 sb6 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=1 ad=9.28 as=9.28 p
 
 
 * PMOS mirror, 4 units in and 16 units out, so 1:4
-XPin pin sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 $ 0.15 to 0.35 V across it
-XPCin sum sum pin vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=4 mult=4 $ wide low-Vt cascode on the same gate
+XPin pin sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=10 mult=10 $ 10 units in and 16 out, so 1:1.6: 4 uA at code 31
+XPCin sum sum pin vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=10 mult=10 $ wide low-Vt cascode on the same gate
 XPif2 pif2 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ 16 units, 1:4 of the bank current
 XPCif2 if2 sum pif2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=16 mult=16 $ cascode on the same gate, as on the input
 XPif3 pif3 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 $ 16 units, 1:4 of the bank current
