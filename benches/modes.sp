@@ -50,7 +50,6 @@ let k = 0
 while k < 4
   let xk = x[$&k]
   let fa = xk*f0
-  let d = xk - 1/xk
   meas ac bpr find vr(out_bp) at=$&fa
   meas ac bpi find vi(out_bp) at=$&fa
   meas ac lpr find vr(out_lp) at=$&fa
@@ -62,21 +61,27 @@ while k < 4
   meas ac apr find vr(out_ap) at=$&fa
   meas ac api find vi(out_ap) at=$&fa
 
-  * band-pass against 1/(1 + jQd), the others against the band-pass times -1/(jx), jx, jd and jd - 1/Q
-  let er = 1/(1 + q^2*d^2)
-  let ei = -q*d*er
+  * expected shapes from the fitted f0 and Q, with D = 1 - x^2 + jx/Q
+  * Every tap but the band-pass scales with gm1/gm4, which is 1/Q, so LP, HP, BS and AP carry a 1/Q gain.
+  let a = 1 - xk^2
+  let b = xk/q
+  let m = a^2 + b^2
+  let invr = a/m
+  let invi = -b/m
+  let er = -b*invi
+  let ei = b*invr
   let e0 = sqrt((bpr - er)^2 + (bpi - ei)^2)/(1 + sqrt(er^2 + ei^2))
-  let er = -bpi/xk
-  let ei = bpr/xk
+  let er = -invr/q
+  let ei = -invi/q
   let e1 = sqrt((lpr - er)^2 + (lpi - ei)^2)/(1 + sqrt(er^2 + ei^2))
-  let er = -bpi*xk
-  let ei = bpr*xk
+  let er = -xk^2*invr/q
+  let ei = -xk^2*invi/q
   let e2 = sqrt((hpr - er)^2 + (hpi - ei)^2)/(1 + sqrt(er^2 + ei^2))
-  let er = -bpi*d
-  let ei = bpr*d
+  let er = a*invr/q
+  let ei = a*invi/q
   let e3 = sqrt((bsr - er)^2 + (bsi - ei)^2)/(1 + sqrt(er^2 + ei^2))
-  let er = -bpi*d - bpr/q
-  let ei = bpr*d - bpi/q
+  let er = (a*invr + b*invi)/q
+  let ei = (a*invi - b*invr)/q
   let e4 = sqrt((apr - er)^2 + (api - ei)^2)/(1 + sqrt(er^2 + ei^2))
   compose errors values $&e0 $&e1 $&e2 $&e3 $&e4
   let worst = (worst gt errors)*worst + (worst le errors)*errors
