@@ -1,11 +1,5 @@
 Shiquad I-V converter loop gain with the taps and 2 pF
-.include ../cells/ota.spice
-.include ../cells/loop_core.spice
-.include ../cells/tap_selector.spice
-.include ../cells/mode_decoder.spice
-.include ../cells/bias_cgm.spice
-.include ../cells/dac_f0.spice
-.include ../cells/dac_q.spice
+.include ../cells/shiquad.spice
 .include pins.spice
 .param f0code=31 qcode=7
 
@@ -15,25 +9,9 @@ Rin mid vin 1k
 Rref mid vref 10k
 Cload vout 0 2p
 
-* analog top as in shiquad, with OTA4 fed back through the probe
-xbias iref vdd 0 bias_cgm
-xdacf iref f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 if2 if3 if4 ifq vdd 0 dac_f0
-xdacq ifq q_4 q_3 q_2 q_1 q_0 iq1 iq5 vdd 0 dac_q
-xcore vin vref v1 v2 t1 t2 t3 iq1 if2 if3 vdd 0 loop_core
-xota5 vref v1 0 t5 iq5 vdd 0 ota
+* filter without OTA4, which is fed back through the probe
+xfilter vin vref vout if4 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd 0 shiquad_core
 xota4 vref fb 0 vout if4 vdd 0 ota
-xdec mode_2 mode_1 mode_0 s1 s1_b s2 s2_b s3 s3_b s5 s5_b vdd 0 mode_decoder
-xsel t1 t2 t3 t5 vout s1 s1_b s2 s2_b s3 s3_b s5 s5_b vdd 0 tap_selector
-xcref1 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref2 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref3 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref4 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref5 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref6 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref7 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref8 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-xcref9 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=37.5 l=20 ad=10.9 as=10.9 pd=75.6 ps=75.6
-cw_vout vout 0 20f
 
 * loop-breaking probe at the gate of OTA4's inverting input
 Vinj fb vout dc 0 ac 1

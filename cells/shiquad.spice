@@ -7,7 +7,7 @@
 .include dac_f0.spice
 .include dac_q.spice
 
-.subckt shiquad vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss
+.subckt shiquad_core vin vref vout if4 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss
 
 * bias and code DACs
 xbias iref vdd vss bias_cgm
@@ -19,9 +19,6 @@ xcore vin vref v1 v2 t1 t2 t3 iq1 if2 if3 vdd vss loop_core
 
 * all-pass replica of gm1
 xota5 vref v1 vss t5 iq5 vdd vss ota
-
-* current-to-voltage converter
-xota4 vref vout vss vout if4 vdd vss ota
 
 * mode select
 xdec mode_2 mode_1 mode_0 s1 s1_b s2 s2_b s3 s3_b s5 s5_b vdd vss mode_decoder
@@ -52,4 +49,13 @@ cw_t3 t3 vss 15f
 cw_t5 t5 vss 15f
 cw_vout vout vss 20f
 cw_vref vref vss 30f
+.ends shiquad_core
+
+.subckt shiquad vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss
+
+* filter, taps and bias
+xfilter vin vref vout if4 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss shiquad_core
+
+* current-to-voltage converter
+xota4 vref vout vss vout if4 vdd vss ota
 .ends shiquad
