@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings clean
+.PHONY: all system test unit signoff corners review crossings layout clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -42,6 +42,16 @@ crossings:
 	mkdir -p runs
 	( $(SIM) ota startup dac decoder --corner ss_cold --at vdd=1.98 ; \
 	  $(SIM) ota startup dac decoder --corner ff_hot --at vdd=1.62 ) | tee runs/crossings.txt
+
+# loop_core drawn by the Magic script, GDS under build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -f build/layout/loop_core.gds
+	mkdir -p build/layout
+	$(MAGIC) layout/loop_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/loop_core.gds || { echo "layout: no build/layout/loop_core.gds"; exit 1; }
+	@echo "layout: wrote build/layout/loop_core.gds"
 
 clean:
 	rm -rf build
