@@ -33,8 +33,4 @@ XC2U9 v2 vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 $ as the first unit
 XC2U10 v2 vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 $ as the first unit
 XC2U11 v2 vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 $ as the first unit
 XC2U12 v2 vss sky130_fd_pr__cap_mim_m3_1 w=28.9 l=28.9 $ as the first unit
-
-* Estimated wire loads
-Cwv1 v1 vss 10f
-Cwv2 v2 vss 10f
 .ends loop_core

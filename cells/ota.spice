@@ -39,11 +39,4 @@ XRN2B n2b vss vss sky130_fd_pr__res_high_po_0p35 l=6 $ as XRN0
 * Derive the PMOS cascode bias from ib
 XMBS vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about ib/5, If/10
 XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode drops vbp far enough below the mirror gate for the cascodes' Vds
-
-* Estimated wire loads
-Cwda da vss 3f $ wire
-Cwdb db vss 3f $ wire
-Cwnd nd vss 3f $ wire
-Cwtail tail vss 2f $ wire
-Cwbp vbp vss 2f $ wire
 .ends ota

@@ -79,7 +79,8 @@ proc via3 {x y} {
 
 # Drop a stub from a terminal to its track
 proc stub {x y net} {
-    global track
+    global track span
+    lappend span($net) $x
     via1 $x $y
     vwire metal2 $x $y $track($net) 0.14
     via2 $x $track($net)
@@ -132,18 +133,12 @@ set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p3
 set ring_bottom -10.91
 set ring_top 1.91
 
-# NMOS side, tail and bias first
+# NMOS side: degeneration resistors first
 set cursor 1.5
-mos xmt nfet_01v8 51.2 2 8 vss tail ib
-mos xmib nfet_01v8 12.3 2 2 vss ib ib
-mos xmbs nfet_01v8 2.4 2 1 vss vbp ib
-
-# Input pair as one ABBA quad, one finger each
-set cursor [expr {$cursor + 0.7}]
-mos xm1a nfet_01v8_lvt 6.4 2 1 tail da inp
-mos xm2a nfet_01v8_lvt 6.4 2 1 tail db inn
-mos xm2b nfet_01v8_lvt 6.4 2 1 tail db inn
-mos xm1b nfet_01v8_lvt 6.4 2 1 tail da inp
+resistor xrn2a n2a
+resistor xrn0 n0
+resistor xrn1 n1
+resistor xrn2b n2b
 
 # NMOS mirror row with dummies at both ends
 set cursor [expr {$cursor + 0.7}]
@@ -154,12 +149,18 @@ mos xmn1 nfet_01v8_lvt 4 1.5 1 n1 out1 nd
 mos xmn2b nfet_01v8_lvt 4 1.5 1 n2b out2 nd
 mos xdn1 nfet_01v8_lvt 4 1.5 1 vss vss vss
 
-# Degeneration resistors
+# Bias diode, cascode bias and tail
 set cursor [expr {$cursor + 0.7}]
-resistor xrn2a n2a
-resistor xrn0 n0
-resistor xrn1 n1
-resistor xrn2b n2b
+mos xmib nfet_01v8 12.3 2 2 vss ib ib
+mos xmbs nfet_01v8 2.4 2 1 vss vbp ib
+mos xmt nfet_01v8 51.2 2 8 vss tail ib
+
+# Input pair as one ABBA quad, one finger each
+set cursor [expr {$cursor + 0.7}]
+mos xm1a nfet_01v8_lvt 6.4 2 1 tail da inp
+mos xm2a nfet_01v8_lvt 6.4 2 1 tail db inn
+mos xm2b nfet_01v8_lvt 6.4 2 1 tail db inn
+mos xm1b nfet_01v8_lvt 6.4 2 1 tail da inp
 
 # Close the substrate ring and tie it to vss
 set nmos_right [expr {$cursor + 0.7}]
@@ -195,10 +196,11 @@ ring $pmos_left -7.91 $pmos_right $ring_top nsubdiff nsubdiffcont
 rect nwell [expr {$pmos_left - 0.3}] -8.21 [expr {$pmos_right + 0.3}] [expr {$ring_top + 0.3}]
 stub [expr {$pmos_left + 0.205}] [expr {$ring_top - 0.205}] vdd
 
-# Tracks across the whole cell
+# Trim each track to its stubs, ports run on to the right edge
 set ota_width [expr {$pmos_right + 0.3}]
 foreach net $track_nets {
-    hwire metal3 $track($net) 0 $ota_width 0.4
+    set right [expr {[lsearch {inp inn out1 out2 ib vss vdd} $net] >= 0 ? $ota_width : [tcl::mathfunc::max {*}$span($net)] + 0.3}]
+    hwire metal3 $track($net) [expr {[tcl::mathfunc::min {*}$span($net)] - 0.3}] $right 0.4
 }
 
 # Loop core
