@@ -49,6 +49,9 @@ cw_t3 t3 vss 15f
 cw_t5 t5 vss 15f
 cw_vout vout vss 20f
 cw_vref vref vss 30f
+
+* OTA5 is not drawn, so the 13 fF of its inner wiring that the ota cell no longer carries is put on its output
+cw_ota5 t5 vss 13f
 .ends shiquad_core
 
 .subckt shiquad vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss
@@ -58,4 +61,7 @@ xfilter vin vref vout if4 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0
 
 * current-to-voltage converter
 xota4 vref vout vss vout if4 vdd vss ota
+
+* OTA4 is not drawn either: its inner wiring goes on vout
+cw_ota4 vout vss 13f
 .ends shiquad
