@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings layout clean
+.PHONY: all system test unit signoff corners review crossings layout plot clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -52,6 +52,12 @@ layout:
 	$(MAGIC) layout/loop_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/loop_core.gds || { echo "layout: no build/layout/loop_core.gds"; exit 1; }
 	@echo "layout: wrote build/layout/loop_core.gds"
+
+# layout picture for the docs, through KLayout's Python module
+PYTHON_EXE ?= python3
+
+plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/loop_core.gds doc/loop_core.png
 
 clean:
 	rm -rf build
