@@ -6,35 +6,35 @@ XMIB ib ib vss vss sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd
 XMT tail ib vss vss sky130_fd_pr__nfet_01v8 w=51.2 l=2 nf=8 ad=7.424 as=9.28 pd=53.52 ps=66.9 $ wide for low Vdsat at ss_cold and the code-127 current
 
 * Split the tail in the input pair
-XM1 da inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=2 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ W/L 6.4 keeps the pair in weak inversion, 25% more gm per uA than W/L 2
-XM2 db inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=2 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ matches XM1
+XM1 da inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ W/L 8 near weak inversion: gm per uA, and less mirror offset and noise referred to the input
+XM2 db inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches XM1
 
 * Load the pair with cascoded PMOS diodes
-XMPA sa da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.24 l=0.7 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ mirror unit, W/L 3.2 puts its gm near 0.45 of the pair's; short L keeps the da pole above 80 MHz
+XMPA sa da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.8 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ mirror unit, W/L 3.2 puts its gm near 0.45 of the pair's; 2 um2 for offset, short L for the da pole
 XMCA da vbp sa vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ cascode, wide for low Vdsat at the code-127 current; L 1 for out1's resistance
-XMPB sb db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.24 l=0.7 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ mirror unit
+XMPB sb db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.8 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ mirror unit
 XMCB db vbp sb vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ cascode, as XMCA
 
 * Copy side a to both outputs
-XMP1 p1 da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.24 l=0.7 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ out1 1:1
+XMP1 p1 da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.8 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ out1 1:1
 XMC1 out1 vbp p1 vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ cascode, as XMCA
-XMP2A p2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.24 l=0.7 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ out2 1:2, two units
-XMP2B p2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.24 l=0.7 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ out2 1:2, two units
+XMP2A p2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.8 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ out2 1:2, two units
+XMP2B p2 da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.8 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ out2 1:2, two units
 XMC2 out2 vbp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=25.6 l=1 nf=4 ad=3.712 as=5.568 pd=26.76 ps=40.14 $ cascode for two units
 
 * Fold side b into the shared NMOS diode
-XMP3 p3 db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.24 l=0.7 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06 $ 1:1 to the nmos diode
+XMP3 p3 db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.8 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ 1:1 to the nmos diode
 XMC3 nd vbp p3 vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ cascode, as XMCA
-XMN0 nd nd n0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared diode; W/L 2.7 keeps nd below the XMC3 cascode's source at the code-127 current, ss_cold
-XRN0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=6 $ about 5.6 kOhm: cuts the unit's noise current and raises rout; longer folds gm at the top codes at ss_cold
+XMN0 nd nd n0 vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=1.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ shared diode; W/L 2.7 keeps nd below the XMC3 cascode's source at the code-127 current, ss_cold
+XRN0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ about 7 kOhm: cuts the unit's noise current and raises rout; longer folds gm at the top codes at ss_cold
 
 * Copy the NMOS diode to both outputs, no cascode (headroom at ss_cold)
-XMN1 out1 nd n1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out1 1:1
-XRN1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=6 $ as XRN0; raises out1's resistance by 1 + gm R
-XMN2A out2 nd n2a vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out2 1:2, two units
-XRN2A n2a vss vss sky130_fd_pr__res_high_po_0p35 l=6 $ as XRN0
-XMN2B out2 nd n2b vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ out2 1:2, two units
-XRN2B n2b vss vss sky130_fd_pr__res_high_po_0p35 l=6 $ as XRN0
+XMN1 out1 nd n1 vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=1.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ out1 1:1
+XRN1 n1 vss vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ as XRN0; raises out1's resistance by 1 + gm R
+XMN2A out2 nd n2a vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=1.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ out2 1:2, two units
+XRN2A n2a vss vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ as XRN0
+XMN2B out2 nd n2b vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=1.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ out2 1:2, two units
+XRN2B n2b vss vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ as XRN0
 
 * Derive the PMOS cascode bias from ib
 XMBS vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about ib/5, If/10
