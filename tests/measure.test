@@ -27,7 +27,7 @@ test sweep-failed "a failed measure fails" -body {
 
 test sweep-empty "a log with no sweep fails" -body {
     measure::sweep_points "Doing analysis\nno points here\n"
-} -returnCodes error -result "the sweep holds no trim points"
+} -returnCodes error -result "the sweep holds no trimpoint lines"
 
 test sweep-nan "a nan value fails" -body {
     measure::sweep_points "trimpoint 20 nan 1 2\n"

@@ -1,7 +1,7 @@
 # Shiquad measurement procedures
 
 namespace eval measure {
-    variable noise_parts {\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(1overf|thermal)$}
+    variable roles {pair nmos_mirror pmos_mirror tail_bias outside}
 }
 
 # check one number
@@ -12,11 +12,11 @@ proc measure::number {word what} {
     return $word
 }
 
-# read trim sweep points "trimpoint CODE PEAK FLOW FHIGH" into a dict code -> f0
-proc measure::sweep_points {text} {
+# read band-pass lines "TAG CODE PEAK FLOW FHIGH" into a dict code -> {f0 q peak}
+proc measure::band_points {text tag} {
     set points [dict create]
     foreach line [split $text \n] {
-        if {![string match trimpoint* [string trim $line]]} continue
+        if {[lindex [regexp -all -inline {\S+} $line] 0] ne $tag} continue
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] != 5} {
             error "garbled sweep line: '$line'"
@@ -34,12 +34,18 @@ proc measure::sweep_points {text} {
         if {[dict exists $points $code]} {
             error "code $code appears twice in the sweep"
         }
-        dict set points $code [expr {sqrt($low * $high)}]
+        set f0 [expr {sqrt($low * $high)}]
+        dict set points $code [list $f0 [expr {$f0 / ($high - $low)}] $peak]
     }
     if {[dict size $points] == 0} {
-        error "the sweep holds no trim points"
+        error "the sweep holds no $tag lines"
     }
     return $points
+}
+
+# read trim sweep points into a dict code -> f0
+proc measure::sweep_points {text} {
+    dict map {code point} [band_points $text trimpoint] {lindex $point 0}
 }
 
 # pick the code whose f0 lies nearest the target
@@ -74,11 +80,153 @@ proc measure::header_at {header temp vdd} {
     return $header
 }
 
-# group integrated output noise by block, largest first, as {block uVrms} pairs
-proc measure::noise_blocks {text} {
-    variable noise_parts
+# count the steps from one code to the next that do not go the given way (rise or fall)
+proc measure::wrong_steps {values direction} {
+    if {$direction ni {rise fall}} {
+        error "a step goes to rise or fall, not '$direction'"
+    }
+    set codes [lsort -integer [dict keys $values]]
+    if {[llength $codes] < 2} {
+        error "a step count needs at least two codes"
+    }
+    if {[lindex $codes end] - [lindex $codes 0] != [llength $codes] - 1} {
+        error "the codes [lindex $codes 0] to [lindex $codes end] have gaps"
+    }
+    set count 0
+    set previous ""
+    foreach code $codes {
+        set value [number [dict get $values $code] "value of code $code"]
+        if {$previous ne ""} {
+            if {$direction eq "rise" ? $value <= $previous : $value >= $previous} {
+                incr count
+            }
+        }
+        set previous $value
+    }
+    return $count
+}
+
+# lowest and highest f0 over the codes around the nominal one whose Q stays within the tolerance
+proc measure::tuning_span {points nominal tolerance} {
+    if {![dict exists $points $nominal]} {
+        error "the sweep has no nominal code $nominal"
+    }
+    set q_nominal [lindex [dict get $points $nominal] 1]
+    set low [lindex [dict get $points $nominal] 0]
+    set high $low
+    foreach step {-1 1} {
+        for {set code [expr {$nominal + $step}]} {[dict exists $points $code]} {incr code $step} {
+            lassign [dict get $points $code] f0 q
+            if {abs($q / $q_nominal - 1) > $tolerance} break
+            set low [expr {min($low, $f0)}]
+            set high [expr {max($high, $f0)}]
+        }
+    }
+    return [list $low $high]
+}
+
+# largest deviation of Q from the nominal code's, in %, over the codes with f0 from low to high
+proc measure::q_deviation {points nominal low high} {
+    if {![dict exists $points $nominal]} {
+        error "the sweep has no nominal code $nominal"
+    }
+    set q_nominal [lindex [dict get $points $nominal] 1]
+    set worst ""
+    dict for {code point} $points {
+        lassign $point f0 q
+        if {$f0 < $low || $f0 > $high} continue
+        set deviation [expr {abs($q / $q_nominal - 1) * 100}]
+        if {$worst eq "" || $deviation > $worst} {
+            set worst $deviation
+        }
+    }
+    if {$worst eq ""} {
+        error "no code has f0 from $low to $high"
+    }
+    return $worst
+}
+
+# read the last "name = value" that ngspice printed
+proc measure::figure {text name} {
+    set found ""
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string map {. \\\\.} $name]\\s*=\\s*(\\S*)\\s*$" $line -> word]} {
+            set found [list $word]
+        }
+    }
+    if {$found eq ""} {
+        error "no figure $name in the log"
+    }
+    return [number [lindex $found 0] $name]
+}
+
+# pick the code whose figure is largest, the lower code on a tie
+proc measure::worse_code {figures} {
+    if {[dict size $figures] == 0} {
+        error "no figures to compare"
+    }
+    set best ""
+    foreach code [lsort -integer [dict keys $figures]] {
+        set value [number [dict get $figures $code] "figure of code $code"]
+        if {$best eq "" || $value > $best_value} {
+            set best $code
+            set best_value $value
+        }
+    }
+    return $best
+}
+
+# split a device path into its block and device, dropping the kit's inner instances
+proc measure::noise_owner {path} {
+    set segments [lrange [split $path .] 0 end-1]
+    while {[llength $segments] > 1 && [regexp {^x\d+$} [lindex $segments end]]} {
+        set segments [lrange $segments 0 end-1]
+    }
+    if {[llength $segments] == 0} {
+        return [list bench $path]
+    }
+    if {[lindex $segments 0] ne "xdut"} {
+        return [list bench [lindex $segments end]]
+    }
+    set device [lindex $segments end]
+    set block [join [lrange $segments 0 end-1] .]
+    if {$block eq ""} {
+        set block xdut
+    }
+    return [list $block $device]
+}
+
+# name a block by its last instance, without the x
+proc measure::block_name {block} {
+    if {$block eq "bench"} {
+        return bench
+    }
+    if {$block eq "xdut"} {
+        return top
+    }
+    return [string range [lindex [split $block .] end] 1 end]
+}
+
+# role of a device by its name in the ota cell
+proc measure::noise_role {block device} {
+    if {![string match xota* [lindex [split $block .] end]]} {
+        return outside
+    }
+    switch -regexp -- [string tolower $device] {
+        {^xm[12]$} { return pair }
+        {^x(mn|rn)} { return nmos_mirror }
+        {^xm[pc]} { return pmos_mirror }
+        {^xm(t|ib|bs|bp)$} { return tail_bias }
+    }
+
+    # A new device in the OTA must get a role here, else the role totals would hide it.
+    error "no noise role for $device in $block"
+}
+
+# read the integrated noise of every device, with its thermal and flicker parts, in V
+proc measure::noise_devices {text} {
     set total ""
-    set blocks [dict create]
+    set values [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
         if {![string match onoise_total* $line]} continue
@@ -88,30 +236,77 @@ proc measure::noise_blocks {text} {
         number $value "noise of '$name'"
         if {$name eq ""} {
             set total $value
-            continue
+        } else {
+            dict set values $name $value
         }
-        if {[regexp $noise_parts $name]} continue
-        set path [lmap part [split $name ._] {expr {[string match x* $part] ? $part : [continue]}}]
-        set block [expr {[llength $path] > 1 ? [join [lrange $path 0 end-1] .] : "bench"}]
-        set square [expr {$value * $value}]
-        if {[dict exists $blocks $block]} {
-            set square [expr {$square + [dict get $blocks $block]}]
-        }
-        dict set blocks $block $square
     }
     if {$total eq ""} {
         error "no onoise_total line"
     }
+
+    # sort entries into devices and their parts, a part being a device's name plus one suffix
+    set parts [dict create]
+    dict for {name value} $values {
+        if {[regexp {^(.+)[._]([^._]+)$} $name -> parent suffix] && [dict exists $values $parent]} {
+            dict lappend parts $parent $suffix $value
+        }
+    }
+    set devices {}
     set sum 0.0
-    set pairs {}
-    dict for {block square} $blocks {
-        set sum [expr {$sum + $square}]
-        lappend pairs [list $block [expr {sqrt($square) * 1e6}]]
+    dict for {name value} $values {
+        if {[regexp {^(.+)[._]([^._]+)$} $name -> parent] && [dict exists $values $parent]} continue
+        if {![dict exists $parts $name]} {
+            error "noise of '$name' has no thermal or flicker parts"
+        }
+        set thermal 0.0
+        set flicker 0.0
+        foreach {suffix part} [dict get $parts $name] {
+            if {$suffix eq "1overf"} {
+                set flicker [expr {$flicker + $part * $part}]
+            } else {
+                set thermal [expr {$thermal + $part * $part}]
+            }
+        }
+        if {abs(sqrt($thermal + $flicker) - $value) > 0.02 * $value + 1e-12} {
+            set parts_error "parts of '$name' add to [expr {sqrt($thermal + $flicker)}] V, not $value V"
+        }
+        if {![regexp {^[._][a-z]+\.(.+)$} $name -> path]} {
+            set path [string range $name 1 end]
+        }
+        lassign [noise_owner $path] block device
+        lappend devices [list $block $device [noise_role $block $device] $value [expr {sqrt($thermal)}] [expr {sqrt($flicker)}]]
+        set sum [expr {$sum + $value * $value}]
     }
 
-    # the blocks must add up to the total, else a device was missed
+    # the devices must add up to the total, else a device was missed
     if {abs(sqrt($sum) - $total) > 0.02 * $total} {
         error "noise contributions add to [expr {sqrt($sum)}] V, not the total $total V"
     }
-    return [lsort -real -decreasing -index 1 $pairs]
+    if {[info exists parts_error]} {
+        error $parts_error
+    }
+    return [list $total $devices]
+}
+
+# add device noise into groups by one field (1 block, 2 role), as {name total thermal flicker} in uVrms, largest first
+proc measure::noise_groups {devices field} {
+    set groups [dict create]
+    foreach device $devices {
+        set key [lindex $device $field]
+        lassign [lrange $device 3 5] value thermal flicker
+        foreach {slot part} [list 0 $value 1 $thermal 2 $flicker] {
+            dict set groups $key $slot [expr {$part * $part + ([dict exists $groups $key $slot] ? [dict get $groups $key $slot] : 0.0)}]
+        }
+    }
+    set rows {}
+    dict for {key squares} $groups {
+        lappend rows [list $key {*}[lmap slot {0 1 2} {expr {sqrt([dict get $squares $slot]) * 1e6}}]]
+    }
+    return [lsort -real -decreasing -index 1 $rows]
+}
+
+# group integrated output noise by block, largest first, as {block uVrms} pairs
+proc measure::noise_blocks {text} {
+    lassign [noise_devices $text] total devices
+    lmap row [noise_groups $devices 0] {lrange $row 0 1}
 }

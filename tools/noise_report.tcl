@@ -1,18 +1,42 @@
 # Shiquad noise contributors
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-set channel [open [file join $env(SIGNOFF_DIR) run.log]]
-set log [read $channel]
-close $channel
+namespace eval noise_report {}
 
-# print the five largest blocks in uVrms
-try {
-    set blocks [measure::noise_blocks $log]
-} on error message {
-    puts stderr "noise_report: $message"
-    exit 1
+proc noise_report::line {name value} {
+    return "$name = [format %.3f $value]"
 }
-foreach pair [lrange $blocks 0 4] {
-    lassign $pair block uvrms
-    puts "noise_[string map {. _} $block]_uvrms = [format %.2f $uvrms]"
+
+# list total, thermal and flicker noise per block and per OTA role as figure lines, in uVrms
+proc noise_report::figures {text} {
+    lassign [measure::noise_devices $text] total devices
+    set lines {}
+
+    # group by block
+    set seen {}
+    foreach row [measure::noise_groups $devices 0] {
+        lassign $row block value thermal flicker
+        set name [measure::block_name $block]
+        if {$name in $seen} {
+            error "two blocks are both named $name"
+        }
+        lappend seen $name
+        lappend lines [line noise_block_${name}_uvrms $value] \
+            [line noise_block_${name}_thermal_uvrms $thermal] \
+            [line noise_block_${name}_flicker_uvrms $flicker]
+    }
+
+    # group by role, every role printed even when no device has it
+    set roles [measure::noise_groups $devices 2]
+    foreach role $measure::roles {
+        set row [lsearch -inline -index 0 $roles $role]
+        if {$row eq ""} {
+            set row [list $role 0.0 0.0 0.0]
+        }
+        lassign $row - value thermal flicker
+        lappend lines [line noise_role_${role}_uvrms $value] \
+            [line noise_role_${role}_thermal_uvrms $thermal] \
+            [line noise_role_${role}_flicker_uvrms $flicker]
+    }
+    return $lines
 }

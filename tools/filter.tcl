@@ -1,0 +1,141 @@
+# Shiquad whole-filter runs
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval filter {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable trim_first 8
+    variable trim_last 90
+    variable trim_target 1e6
+    variable nominal_code 31
+}
+
+proc filter::slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc filter::spill {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# name the subcircuits that the sign-off netlist already holds
+proc filter::provided {netlist} {
+    lmap {- name} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} [slurp $netlist]] {string tolower $name}
+}
+
+# inline a file's .include lines, leaving out the cells that the netlist provides
+proc filter::expand {path cells {depth 0}} {
+    if {$depth > 8} {
+        error "includes nest too deep at $path"
+    }
+    set folder [file dirname $path]
+    set lines {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> name]} {
+            set file [file normalize [file join $folder $name]]
+            if {[string tolower [file rootname [file tail $file]]] ni $cells} {
+                lappend lines [expand $file $cells [expr {$depth + 1}]]
+            }
+            continue
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# build a run from a bench deck: set its .params, swap its control block, add the corner's models
+proc filter::deck {bench header {params {}} {control ""}} {
+    variable root
+    global env
+    set path [file join $root $bench]
+    set text [expand $path [provided $env(SIGNOFF_NETLIST)]]
+    set title [lindex [split $text \n] 0]
+    set text [join [lrange [split $text \n] 1 end] \n]
+
+    dict for {name value} $params {
+        set count [regsub -all -line "^(\\.param\\M.*\\s)$name=\\S+" $text "\\1$name=$value" text]
+        if {$count != 1} {
+            error "$bench must set .param $name exactly once, found $count"
+        }
+    }
+    if {$control ne ""} {
+        set count [regsub {\n\.control\n.*\n\.endc\n} $text "\n.control\nset num_threads=1\n[string map {\\ \\\\ & \\&} $control]\n.endc\n" text]
+        if {$count != 1} {
+            error "$bench has no control block to replace"
+        }
+    }
+    return [join [list $title $header ".include $env(SIGNOFF_NETLIST)" $text] \n]
+}
+
+# run one deck in batch; a failed measure is an error unless the caller expects it
+proc filter::simulate {name text {may_fail_measures 0}} {
+    global env
+    set deck [file join $env(SIGNOFF_DIR) $name.sp]
+    set log [file join $env(SIGNOFF_DIR) $name.log]
+    spill $deck $text
+    set failed [catch {exec ngspice -b $deck > $log 2>@1}]
+    set output [slurp $log]
+    set lines [split $output \n]
+    if {$may_fail_measures} {
+        set lines [lsearch -all -inline -not -regexp $lines {^Error: measure\M|^\s*meas\M.*\mfailed!$}]
+    }
+    if {$failed || [regexp -line {^\s*(Error|ERROR|Fatal)\M|simulation\(s\) aborted|Timestep too small} [join $lines \n]]} {
+        error "ngspice failed on $name, see $log"
+    }
+    return $output
+}
+
+# set an f0 or Q code on the inverter inputs of the pins, low for a one bit
+proc filter::code_lines {pins bits high code} {
+    set lines {}
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? 0 : $high}]
+        lappend lines "alter v${pins}_${bit}n dc = $level"
+    }
+    return [join $lines \n]
+}
+
+# find the band-pass peak and its -3 dB points at vout, tagged with the code
+proc filter::band_pass_lines {tag code {sweep "ac dec 100 20k 20meg"}} {
+    return [join [list \
+        $sweep \
+        "let pk = -1" "let fl = -1" "let fh = -1" \
+        "meas ac pk max vm(vout)" \
+        "let th = pk/sqrt(2)" \
+        "meas ac fl when vm(vout)=\$&th rise=1" \
+        "meas ac fh when vm(vout)=\$&th fall=1" \
+        "echo $tag $code \$&pk \$&fl \$&fh"] \n]
+}
+
+# search the f0 code nearest 1 MHz at 27 C and 1.8 V on the corner's process and passives
+proc filter::trim_search {header} {
+    variable trim_first
+    variable trim_last
+    variable trim_target
+    set control {}
+    for {set code $trim_first} {$code <= $trim_last} {incr code} {
+        lappend control [code_lines f0 7 1.8 $code] [band_pass_lines trimpoint $code]
+    }
+    set log [simulate sweep [deck benches/bp.sp [measure::header_at $header 27 1.8] {} [join $control \n]]]
+    set points [measure::sweep_points $log]
+    set count [expr {$trim_last - $trim_first + 1}]
+    if {[dict size $points] != $count} {
+        error "the trim sweep gave [dict size $points] of $count codes"
+    }
+    return [list [measure::nearest_code $points $trim_target] $points]
+}
+
+# run one bench at each f0 code and read one figure from each log, as code -> {figure log}
+proc filter::run_codes {label bench header codes figure} {
+    set results [dict create]
+    foreach code [lsort -unique -integer $codes] {
+        puts stderr "$label: $bench at f0 code $code"
+        set log [simulate ${label}_code$code [deck $bench $header [list f0code $code]]]
+        dict set results $code [list [measure::figure $log $figure] $log]
+    }
+    return $results
+}
