@@ -4,6 +4,8 @@ source [file join [file dirname [file normalize [info script]]] filter.tcl]
 set q_nominal 7
 set q_last 31
 set f0_last 127
+# Take 200 points a decade, which holds the interpolated f0 within 0.01% and so resolves the
+# 0.3% steps at the top codes. Start at 5 kHz because code 0 sits near 60 kHz.
 set sweep "ac dec 200 5k 20meg"
 
 proc mhz {value} {
