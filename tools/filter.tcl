@@ -71,7 +71,7 @@ proc filter::deck {bench header {params {}} {control ""}} {
     return [join [list $title $header ".include $env(SIGNOFF_NETLIST)" $text] \n]
 }
 
-# run one deck in batch; a failed measure is an error unless the caller expects it
+# run one deck in batch, failing on any error or failed measure that the caller does not expect
 proc filter::simulate {name text {may_fail_measures 0}} {
     global env
     set deck [file join $env(SIGNOFF_DIR) $name.sp]
