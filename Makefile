@@ -37,11 +37,12 @@ review:
 	  $(SIM) bs stab noise --corner $(CORNERS) ; \
 	  $(SIM) idd --corner tt ) | tee runs/review.txt
 
-# block benches at the crossings of the specification's ranges
+# block benches at the crossings: passives against transistors, and supply against process and temperature
 crossings:
 	mkdir -p runs
-	( $(SIM) ota startup dac decoder --corner ss_cold --at vdd=1.98 ; \
-	  $(SIM) ota startup dac decoder --corner ff_hot --at vdd=1.62 ) | tee runs/crossings.txt
+	( signoff sim crossings/crossings.toml ota dac decoder loop startup bp --corner ss_lowrc,ff_highrc ; \
+	  $(SIM) ota dac decoder loop startup bp --corner ss_cold --at vdd=1.98 ; \
+	  $(SIM) ota dac decoder loop startup bp --corner ff_hot --at vdd=1.62 ) | tee runs/crossings.txt
 
 clean:
 	rm -rf build
