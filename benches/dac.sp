@@ -26,12 +26,17 @@ Xf0 iref_dac f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 if2 if3 if4 ifq vdd 0 dac_f0
 Vmq ifq ifq_dac 0
 Xq ifq_dac q_4 q_3 q_2 q_1 q_0 iq1 iq5 vdd 0 dac_q
 
-* output loads at half the supply
-Vl2 if2 0 {vdd/2}
-Vl3 if3 0 {vdd/2}
-Vl4 if4 0 {vdd/2}
-Vl1 iq1 0 {vdd/2}
-Vl5 iq5 0 {vdd/2}
+* each copy into an OTA's ib diode through an ammeter, as in the filter
+Vl2 if2 ld2 0
+XLD2 ld2 ld2 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA2's ib diode
+Vl3 if3 ld3 0
+XLD3 ld3 ld3 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA3's ib diode
+Vl4 if4 ld4 0
+XLD4 ld4 ld4 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA4's ib diode
+Vl1 iq1 ld1 0
+XLD1 ld1 ld1 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA1's ib diode
+Vl5 iq5 ld5 0
+XLD5 ld5 ld5 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA5's ib diode
 
 .control
 set num_threads=1
@@ -55,7 +60,8 @@ let idd_bias_ua = -i(vdd)*1e6 - (if2_ua + if3_ua + if4_ua + ifq_ua + iq1_ua + iq
 print idd_bias_ua
 
 * f0 sweep over every code, at Q code 7
-* The error is the worst of the four copies against iref (code + 1) / 32.
+* The f0 DAC gives If = iref (code + 1) / 80, so 4.0 uA at code 31 from 10 uA.
+* The error is the worst of the four copies against that law.
 set code_text = 0
 set last2 = 0
 set last3 = 0
@@ -80,7 +86,7 @@ while $code_text lt 128
   alter vb5 dc = $&b5
   alter vb6 dc = $&b6
   op
-  let ideal = i(vmref)*($code_text + 1)/32
+  let ideal = i(vmref)*($code_text + 1)/80
   let e2 = 100*(i(vl2)/ideal - 1)
   let e3 = 100*(i(vl3)/ideal - 1)
   let e4 = 100*(i(vl4)/ideal - 1)
