@@ -17,19 +17,20 @@ proc device {name drain gate source bulk model width length reason {count 1}} {
     return "$name $drain $gate $source $bulk sky130_fd_pr__$model w=$width l=$length nf=1 [diffusion $width]$copies \$ $reason"
 }
 
-# One unit is two pfet_01v8_lvt L 20 in series: L 40 puts it in strong inversion
-# at 0.125 uA. A leg of n units is one instance with m=n mult=n, whose single
+# One unit is three pfet_01v8_lvt L 20 in series: L 60 puts it in strong
+# inversion at 0.125 uA. A leg of n units is one instance with m=n mult=n, whose single
 # draw carries the mismatch of n units averaged. Separate instances for every
 # unit gave the same statistics but made one operating point take about 1 s.
 proc unit {lines_var name gate drain reason {count 1} {width 0.42}} {
     upvar $lines_var lines
     lappend lines [device ${name}a ${name}m $gate vdd vdd pfet_01v8_lvt $width 20 $reason $count]
-    lappend lines [device ${name}b $drain $gate ${name}m vdd pfet_01v8_lvt $width 20 "lower half" $count]
+    lappend lines [device ${name}b ${name}n $gate ${name}m vdd pfet_01v8_lvt $width 20 "middle third" $count]
+    lappend lines [device ${name}c $drain $gate ${name}n vdd pfet_01v8_lvt $width 20 "lower third" $count]
 }
 
 # Each bit's legs take their gates from a node that a pass device ties to the
 # rail when the bit is set and a pull-up ties to vdd when it is clear. Switching
-# the gates leaves no switch in the output path, and an off unit (L 40, Vsg 0)
+# the gates leaves no switch in the output path, and an off unit (L 60, Vsg 0)
 # leaks far less than an off series switch did at ff_hot.
 proc bit_gates {lines_var bits} {
     upvar $lines_var lines
