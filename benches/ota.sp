@@ -1,5 +1,6 @@
 OTA bench at the loop's load
 .include ../cells/ota.spice
+.include ../cells/bias_cgm.spice
 
 .param vcm={vdd/2} dip=0 ibias=4u acin=1 acout=0 vdiff=0 fsig=100k park=0
 
@@ -14,6 +15,10 @@ Vo2 out2 0 dc {vcm*(1-park)}
 Hsense sense 0 Vo1 1
 
 XDUT inp inn out1 out2 ib vdd 0 ota
+
+* Reference current into a diode-like load, to scale the sweep to the corner
+Xbias iref vdd 0 bias_cgm
+Vrefload iref 0 0.7
 
 .control
 set num_threads=1
@@ -120,97 +125,41 @@ let parked_gm_us = abs({$lowplot}.out1_low)*1e6
 let parked_phase_deg = (cph({$lowplot}.out1_low) - cph(i(vo1)))*180/pi
 print parked_gm_us parked_phase_deg
 
-* Sweep the bias over the f0 DAC codes 3 to 127, ib = 4 uA (code + 1) / 32
-* Each gm is copied into the const plot, because the next analysis opens a new plot that cannot see the last one.
-alterparam park=0
-alterparam ibias=0.5u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_0u5 = {$acplot}.gm
-alterparam ibias=1u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_1u0 = {$acplot}.gm
-alterparam ibias=2u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_2u0 = {$acplot}.gm
-alterparam ibias=3u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_3u0 = {$acplot}.gm
-alterparam ibias=4u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_4u0 = {$acplot}.gm
-alterparam ibias=6u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_6u0 = {$acplot}.gm
-alterparam ibias=8u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_8u0 = {$acplot}.gm
-alterparam ibias=12u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_12u0 = {$acplot}.gm
-alterparam ibias=16u
-reset
-ac lin 1 1k 1k
-let gm = abs(i(vo1))*1e6
-set acplot = $curplot
-setplot const
-let gm_ib_16u0 = {$acplot}.gm
-print gm_ib_0u5 gm_ib_1u0 gm_ib_2u0 gm_ib_3u0 gm_ib_4u0 gm_ib_6u0 gm_ib_8u0 gm_ib_12u0 gm_ib_16u0
+* Scale the f0 DAC law to this corner's reference current
+op
+let iref_scale = abs(i(vrefload))/10e-6
+print iref_scale
+set scale_text = "$&iref_scale"
 
-* Count the steps where gm does not rise
-let gm_rising_steps_bad = 0
-let gm_rising_steps_bad = gm_rising_steps_bad + (gm_ib_1u0 <= gm_ib_0u5)
-let gm_rising_steps_bad = gm_rising_steps_bad + (gm_ib_2u0 <= gm_ib_1u0)
-let gm_rising_steps_bad = gm_rising_steps_bad + (gm_ib_3u0 <= gm_ib_2u0)
-let gm_rising_steps_bad = gm_rising_steps_bad + (gm_ib_4u0 <= gm_ib_3u0)
-let gm_rising_steps_bad = gm_rising_steps_bad + (gm_ib_6u0 <= gm_ib_4u0)
-let gm_rising_steps_bad = gm_rising_steps_bad + (gm_ib_8u0 <= gm_ib_6u0)
-let gm_rising_steps_bad = gm_rising_steps_bad + (gm_ib_12u0 <= gm_ib_8u0)
-let gm_rising_steps_bad = gm_rising_steps_bad + (gm_ib_16u0 <= gm_ib_12u0)
-print gm_rising_steps_bad
+* Sweep the bias over the f0 codes, ib = 4 uA (code + 17) / 48 at the corner's reference
+* Figures pass between analyses as strings, because each analysis opens a new plot.
+alterparam park=0
+set bad_text = 0
+set last_text = 0
+foreach code 0 7 15 23 31 47 63 79 95 111 127
+  alterparam ibias = {4e-6*($code + 17)/48*$scale_text}
+  reset
+  ac lin 1 1k 1k
+  let gm = abs(i(vo1))*1e6
+  echo "gm_code$code = $&gm"
+  let bad = $bad_text + (gm le $last_text)
+  set bad_text = "$&bad"
+  set last_text = "$&gm"
+end
+echo "gm_rising_steps_bad = $bad_text"
 
 * Take Vds - Vdsat at the code-127 current, as magnitudes for the PMOS devices
+reset
 op
-let margin_xmt_16u_mv = (@m.xdut.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
-let margin_xm1_16u_mv = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-let margin_xmp3_16u_mv = (abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let margin_xmc3_16u_mv = (abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let margin_xmn1_16u_mv = (@m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
-let margin_xmca_16u_mv = (abs(@m.xdut.xmca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let margin_xmc1_16u_mv = (abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let margin_xmpa_16u_mv = (abs(@m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-let margin_xmp1_16u_mv = (abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-print margin_xm1_16u_mv margin_xmt_16u_mv margin_xmca_16u_mv margin_xmc1_16u_mv margin_xmpa_16u_mv margin_xmp1_16u_mv margin_xmp3_16u_mv margin_xmc3_16u_mv margin_xmn1_16u_mv
+let margin_xmt_top_mv = (@m.xdut.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let margin_xm1_top_mv = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let margin_xmp3_top_mv = (abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmc3_top_mv = (abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmn1_top_mv = (@m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let margin_xmca_top_mv = (abs(@m.xdut.xmca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmc1_top_mv = (abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmpa_top_mv = (abs(@m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmp1_top_mv = (abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+print margin_xm1_top_mv margin_xmt_top_mv margin_xmca_top_mv margin_xmc1_top_mv margin_xmpa_top_mv margin_xmp1_top_mv margin_xmp3_top_mv margin_xmc3_top_mv margin_xmn1_top_mv
 .endc
 .end
