@@ -40,9 +40,8 @@ review:
 # block benches at the crossings: passives against transistors, and supply against process and temperature
 crossings:
 	mkdir -p runs
-	( signoff sim crossings/crossings.toml ota dac decoder loop startup bp --corner ss_lowrc,ff_highrc ; \
-	  $(SIM) ota dac decoder loop startup bp --corner ss_cold --at vdd=1.98 ; \
-	  $(SIM) ota dac decoder loop startup bp --corner ff_hot --at vdd=1.62 ) | tee runs/crossings.txt
+	( signoff sim crossings/crossings.toml ota dac decoder loop startup bp tune --corner ss_lowrc,ff_highrc,ff_hot_lowv ; \
+	  $(SIM) ota dac decoder loop startup bp --corner ss_cold --at vdd=1.98 ) | tee runs/crossings.txt
 
 clean:
 	rm -rf build
