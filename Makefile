@@ -27,7 +27,7 @@ signoff:
 # every bench at every corner, recorded under runs/
 corners:
 	mkdir -p runs
-	$(SIM) bp bs thd noise stab modes trim startup ota --corner $(CORNERS) | tee runs/corners.txt
+	$(SIM) bp bs thd noise stab modes trim tune startup ota --corner $(CORNERS) | tee runs/corners.txt
 
 # the runs that cover the findings of the plan's design review
 review:
@@ -37,11 +37,11 @@ review:
 	  $(SIM) bs stab noise --corner $(CORNERS) ; \
 	  $(SIM) idd --corner tt ) | tee runs/review.txt
 
-# block benches at the crossings of the specification's ranges
+# block benches at the crossings: passives against transistors, and supply against process and temperature
 crossings:
 	mkdir -p runs
-	( $(SIM) ota startup dac decoder --corner ss_cold --at vdd=1.98 ; \
-	  $(SIM) ota startup dac decoder --corner ff_hot --at vdd=1.62 ) | tee runs/crossings.txt
+	( signoff sim crossings/crossings.toml ota dac decoder loop startup bp tune --corner ss_lowrc,ff_highrc,ff_hot_lowv ; \
+	  $(SIM) ota dac decoder loop startup bp --corner ss_cold --at vdd=1.98 ) | tee runs/crossings.txt
 
 # loop_core drawn by the Magic script, GDS under build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

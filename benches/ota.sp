@@ -1,5 +1,6 @@
 OTA bench at the loop's load
 .include ../cells/ota.spice
+.include ../cells/bias_cgm.spice
 
 .param vcm={vdd/2} dip=0 ibias=4u acin=1 acout=0 vdiff=0 fsig=100k park=0
 
@@ -14,6 +15,10 @@ Vo2 out2 0 dc {vcm*(1-park)}
 Hsense sense 0 Vo1 1
 
 XDUT inp inn out1 out2 ib vdd 0 ota
+
+* Reference current into a diode-like load, to scale the sweep to the corner
+Xbias iref vdd 0 bias_cgm
+Vrefload iref 0 0.7
 
 .control
 set num_threads=1
@@ -119,5 +124,42 @@ ac lin 1 1.3meg 1.3meg
 let parked_gm_us = abs({$lowplot}.out1_low)*1e6
 let parked_phase_deg = (cph({$lowplot}.out1_low) - cph(i(vo1)))*180/pi
 print parked_gm_us parked_phase_deg
+
+* Scale the f0 DAC law to this corner's reference current
+op
+let iref_scale = abs(i(vrefload))/10e-6
+print iref_scale
+set scale_text = "$&iref_scale"
+
+* Sweep the bias over the f0 codes, ib = 4 uA (code + 17) / 48 at the corner's reference
+* Figures pass between analyses as strings, because each analysis opens a new plot.
+alterparam park=0
+set bad_text = 0
+set last_text = 0
+foreach code 0 7 15 23 31 47 63 79 95 111 127
+  alterparam ibias = {4e-6*($code + 17)/48*$scale_text}
+  reset
+  ac lin 1 1k 1k
+  let gm = abs(i(vo1))*1e6
+  echo "gm_code$code = $&gm"
+  let bad = $bad_text + (gm le $last_text)
+  set bad_text = "$&bad"
+  set last_text = "$&gm"
+end
+echo "gm_rising_steps_bad = $bad_text"
+
+* Take Vds - Vdsat at the code-127 current, as magnitudes for the PMOS devices
+reset
+op
+let margin_xmt_top_mv = (@m.xdut.xmt.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+let margin_xm1_top_mv = (@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let margin_xmp3_top_mv = (abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmc3_top_mv = (abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmn1_top_mv = (@m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])*1e3
+let margin_xmca_top_mv = (abs(@m.xdut.xmca.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmca.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmc1_top_mv = (abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmc1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmpa_top_mv = (abs(@m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+let margin_xmp1_top_mv = (abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
+print margin_xm1_top_mv margin_xmt_top_mv margin_xmca_top_mv margin_xmc1_top_mv margin_xmpa_top_mv margin_xmp1_top_mv margin_xmp3_top_mv margin_xmc3_top_mv margin_xmn1_top_mv
 .endc
 .end
