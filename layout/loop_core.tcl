@@ -119,18 +119,19 @@ proc mos {name type w l nf source drain gate} {
 
 # Place a poly resistor whose lower end is strapped to the ring below
 proc resistor {name top} {
-    global cursor resistor_cell ring_bottom
+    global cursor resistor_cell resistor_length ring_bottom
     set x [expr {$cursor + 0.7}]
     set cursor [expr {$cursor + 2.0}]
-    place $name $resistor_cell $x -4.5
+    place $name $resistor_cell $x [expr {-$resistor_length / 2.0 - 1.5}]
     stub $x -0.5 $top
-    vwire metal1 $x -8.5 [expr {$ring_bottom + 0.2}] 0.25
+    vwire metal1 $x [expr {-$resistor_length - 2.5}] [expr {$ring_bottom + 0.2}] 0.25
 }
 
 # OTA cell
 load ota
-set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l 6 guard 0]
-set ring_bottom -10.91
+set resistor_length 7.5
+set resistor_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $resistor_length guard 0]
+set ring_bottom [expr {-$resistor_length - 5.0}]
 set ring_top 1.91
 
 # NMOS side: degeneration resistors first
@@ -142,12 +143,12 @@ resistor xrn2b n2b
 
 # NMOS mirror row with dummies at both ends
 set cursor [expr {$cursor + 0.7}]
-mos xdn0 nfet_01v8_lvt 4 1.5 1 vss vss vss
-mos xmn2a nfet_01v8_lvt 4 1.5 1 n2a out2 nd
-mos xmn0 nfet_01v8_lvt 4 1.5 1 n0 nd nd
-mos xmn1 nfet_01v8_lvt 4 1.5 1 n1 out1 nd
-mos xmn2b nfet_01v8_lvt 4 1.5 1 n2b out2 nd
-mos xdn1 nfet_01v8_lvt 4 1.5 1 vss vss vss
+mos xdn0 nfet_01v8_lvt 3.4 1.25 1 vss vss vss
+mos xmn2a nfet_01v8_lvt 3.4 1.25 1 n2a out2 nd
+mos xmn0 nfet_01v8_lvt 3.4 1.25 1 n0 nd nd
+mos xmn1 nfet_01v8_lvt 3.4 1.25 1 n1 out1 nd
+mos xmn2b nfet_01v8_lvt 3.4 1.25 1 n2b out2 nd
+mos xdn1 nfet_01v8_lvt 3.4 1.25 1 vss vss vss
 
 # Bias diode, cascode bias and tail
 set cursor [expr {$cursor + 0.7}]
@@ -157,10 +158,10 @@ mos xmt nfet_01v8 51.2 2 8 vss tail ib
 
 # Input pair as one ABBA quad, one finger each
 set cursor [expr {$cursor + 0.7}]
-mos xm1a nfet_01v8_lvt 6.4 2 1 tail da inp
-mos xm2a nfet_01v8_lvt 6.4 2 1 tail db inn
-mos xm2b nfet_01v8_lvt 6.4 2 1 tail db inn
-mos xm1b nfet_01v8_lvt 6.4 2 1 tail da inp
+mos xm1a nfet_01v8_lvt 8 2 1 tail da inp
+mos xm2a nfet_01v8_lvt 8 2 1 tail db inn
+mos xm2b nfet_01v8_lvt 8 2 1 tail db inn
+mos xm1b nfet_01v8_lvt 8 2 1 tail da inp
 
 # Close the substrate ring and tie it to vss
 set nmos_right [expr {$cursor + 0.7}]
@@ -172,14 +173,14 @@ set pmos_left [expr {$nmos_right + 3.0}]
 set cursor [expr {$pmos_left + 1.5}]
 
 # PMOS mirror row: every pair of units shares one centroid
-mos xdp0 pfet_01v8_lvt 2.24 0.7 1 vdd vdd vdd
-mos xmp2a pfet_01v8_lvt 2.24 0.7 1 vdd p2 da
-mos xmpb pfet_01v8_lvt 2.24 0.7 1 vdd sb db
-mos xmpa pfet_01v8_lvt 2.24 0.7 1 vdd sa da
-mos xmp1 pfet_01v8_lvt 2.24 0.7 1 vdd p1 da
-mos xmp3 pfet_01v8_lvt 2.24 0.7 1 vdd p3 db
-mos xmp2b pfet_01v8_lvt 2.24 0.7 1 vdd p2 da
-mos xdp1 pfet_01v8_lvt 2.24 0.7 1 vdd vdd vdd
+mos xdp0 pfet_01v8_lvt 2.56 0.8 1 vdd vdd vdd
+mos xmp2a pfet_01v8_lvt 2.56 0.8 1 vdd p2 da
+mos xmpb pfet_01v8_lvt 2.56 0.8 1 vdd sb db
+mos xmpa pfet_01v8_lvt 2.56 0.8 1 vdd sa da
+mos xmp1 pfet_01v8_lvt 2.56 0.8 1 vdd p1 da
+mos xmp3 pfet_01v8_lvt 2.56 0.8 1 vdd p3 db
+mos xmp2b pfet_01v8_lvt 2.56 0.8 1 vdd p2 da
+mos xdp1 pfet_01v8_lvt 2.56 0.8 1 vdd vdd vdd
 
 # Cascodes and the cascode bias diode
 set cursor [expr {$cursor + 0.7}]
