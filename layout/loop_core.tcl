@@ -204,6 +204,14 @@ foreach net $track_nets {
     hwire metal3 $track($net) [expr {[tcl::mathfunc::min {*}$span($net)] - 0.3}] $right 0.4
 }
 
+# Label the OTA ports at the right edge
+set order 0
+foreach net {inp inn out1 out2 ib vdd vss} {
+    box [um [expr {$ota_width - 1.0}]] [um [expr {$track($net) - 0.2}]] [um $ota_width] [um [expr {$track($net) + 0.2}]]
+    label $net c metal3
+    port make [incr order]
+}
+
 # Loop core
 load loop_core
 set ota_pitch 36.0
