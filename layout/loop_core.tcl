@@ -1,5 +1,6 @@
 # Loop core layout
 
+units internal
 snap internal
 drc off
 
