@@ -28,8 +28,9 @@ set num_threads=1
 
 * Check the bias, then take the offsets from vref
 op
-let tail1_ua = @m.xdut.xota1.xmt.msky130_fd_pr__nfet_01v8[id]*1e6
-echo "OTA1 tail $&tail1_ua uA"
+* Device probes are lost in the extracted netlist, so the bias is checked by the supply current.
+let idd_ua = -i(vdd)*1e6
+echo "loop supply $&idd_ua uA"
 let v1_dc_mv = (v(v1) - v(vref))*1e3
 let v2_dc_mv = (v(v2) - v(vref))*1e3
 print v1_dc_mv v2_dc_mv
