@@ -1,6 +1,6 @@
 # Shiquad build and verification
 
-CONFIGS := signoff/shiquad.toml
+CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
