@@ -18,7 +18,7 @@ proc device {name drain gate source bulk model width length reason {count 1}} {
 }
 
 # One unit is three pfet_01v8_lvt L 20 in series: L 60 puts it in strong
-# inversion at 0.125 uA. A leg of n units is one instance with m=n mult=n, whose single
+# inversion at iref / 120 (83 nA). A leg of n units is one instance with m=n mult=n, whose single
 # draw carries the mismatch of n units averaged. Separate instances for every
 # unit gave the same statistics but made one operating point take about 1 s.
 proc unit {lines_var name gate drain reason {count 1} {width 0.42}} {
@@ -42,12 +42,12 @@ proc bit_gates {lines_var bits} {
     lappend lines ""
 }
 
-# one output copy: an always-on leg and a binary leg per bit, all on the output
-proc output_copy {lines_var copy bits lsb_units width} {
+# one output copy: an always-on leg and binary legs of 1, 2, 4, ... units
+proc output_copy {lines_var copy bits units_on width} {
     upvar $lines_var lines
     lappend lines "* copy $copy"
-    unit lines XU${copy}_on rail $copy "$lsb_units units, always on" $lsb_units $width
-    set count $lsb_units
+    unit lines XU${copy}_on rail $copy "$units_on units, always on" $units_on $width
+    set count 1
     foreach bit $bits {
         unit lines XU${copy}_$bit g_$bit $copy "$count units" $count $width
         set count [expr {$count * 2}]
@@ -76,7 +76,7 @@ proc write_cell {path lines} {
     puts "gen_dacs: wrote $path"
 }
 
-# f0 DAC
+# f0 DAC, If = iref (code + 17) / 120
 set bits {f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0}
 set lines {}
 lappend lines "* Seven-bit current DAC"
@@ -93,13 +93,13 @@ for {set index 0} {$index < 8} {incr index} {
     lappend lines [device XMS$index rail iref vss vss nfet_01v8 8 16 "sink unit $index of 8"]
 }
 lappend lines ""
-lappend lines "* rail diode, 64 units at 0.125 uA"
-unit lines XR rail rail "diode, 64 units" 64
+lappend lines "* rail diode, 96 units at iref / 120"
+unit lines XR rail rail "diode, 96 units" 96
 lappend lines ""
 bit_gates lines $bits
 rail_kicker lines rail iref 0.42
 foreach copy {if2 if3 if4 ifq} {
-    output_copy lines $copy [lreverse $bits] 1 0.42
+    output_copy lines $copy [lreverse $bits] 17 0.42
 }
 lappend lines "* wire loads"
 lappend lines "Cw_rail rail vss 20f"
@@ -108,7 +108,7 @@ lappend lines "Cw_kick kick vss 2f"
 lappend lines ".ends dac_f0"
 write_cell [file join $root cells dac_f0.spice] $lines
 
-# Q DAC, two units a step because the Q step is four f0 steps
+# Q DAC, iq = ifq (code + 3) / 10
 set bits {q_4 q_3 q_2 q_1 q_0}
 set lines {}
 lappend lines "* Five-bit current DAC"
@@ -125,13 +125,13 @@ for {set index 0} {$index < 2} {incr index} {
     lappend lines [device XMS$index rail ifq vss vss nfet_01v8 8 16 "sink unit $index of 2"]
 }
 lappend lines ""
-lappend lines "* rail diode, 8 units at ifq / 16"
-unit lines XR rail rail "diode, 8 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 8 1.68
+lappend lines "* rail diode, 5 units at ifq / 10"
+unit lines XR rail rail "diode, 5 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 5 1.68
 lappend lines ""
 bit_gates lines $bits
 rail_kicker lines rail ifq 1.68
 foreach copy {iq1 iq5} {
-    output_copy lines $copy [lreverse $bits] 2 1.68
+    output_copy lines $copy [lreverse $bits] 3 1.68
 }
 lappend lines "* wire loads"
 lappend lines "Cw_rail rail vss 10f"
