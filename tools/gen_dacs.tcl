@@ -17,15 +17,23 @@ proc device {name drain gate source bulk model width length reason {count 1}} {
     return "$name $drain $gate $source $bulk sky130_fd_pr__$model w=$width l=$length nf=1 [diffusion $width]$copies \$ $reason"
 }
 
-# One unit is three pfet_01v8_lvt L 20 in series: L 60 puts it in strong
-# inversion at iref / 120 (83 nA). A leg of n units is one instance with m=n mult=n, whose single
-# draw carries the mismatch of n units averaged. Separate instances for every
-# unit gave the same statistics but made one operating point take about 1 s.
+# A unit is a stack of pfet_01v8_lvt L 20 devices, deep in strong inversion at its
+# current. A leg of n units is one instance with m=n mult=n, whose single draw
+# carries the mismatch of n units averaged. Separate instances for every unit gave
+# the same statistics but made one operating point take about 1 s.
+variable stack 3
+
 proc unit {lines_var name gate drain reason {count 1} {width 0.42}} {
     upvar $lines_var lines
-    lappend lines [device ${name}a ${name}m $gate vdd vdd pfet_01v8_lvt $width 20 $reason $count]
-    lappend lines [device ${name}b ${name}n $gate ${name}m vdd pfet_01v8_lvt $width 20 "middle third" $count]
-    lappend lines [device ${name}c $drain $gate ${name}n vdd pfet_01v8_lvt $width 20 "lower third" $count]
+    variable stack
+    set top vdd
+    for {set level 1} {$level <= $stack} {incr level} {
+        set suffix [string index abc [expr {$level - 1}]]
+        set bottom [expr {$level == $stack ? $drain : "$name$level"}]
+        set text [expr {$level == 1 ? $reason : "device $level of $stack in the stack"}]
+        lappend lines [device $name$suffix $bottom $gate $top vdd pfet_01v8_lvt $width 20 $text $count]
+        set top $bottom
+    }
 }
 
 # Each bit's legs take their gates from a node that a pass device ties to the
@@ -77,6 +85,9 @@ proc write_cell {path lines} {
 }
 
 # f0 DAC, If = iref (code + 17) / 120
+# Two devices (L 40) a unit halve the rail's time constant against L 60, which the
+# start-up from a supply ramp needs, and leave the mismatch well inside the DAC rows.
+set stack 2
 set bits {f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0}
 set lines {}
 lappend lines "* Seven-bit current DAC"
@@ -109,6 +120,8 @@ lappend lines ".ends dac_f0"
 write_cell [file join $root cells dac_f0.spice] $lines
 
 # Q DAC, iq = ifq (code + 3) / 10
+# The Q units keep L 60 for matching, so the rail diode runs at twice ifq for speed.
+set stack 3
 set bits {q_4 q_3 q_2 q_1 q_0}
 set lines {}
 lappend lines "* Five-bit current DAC"
@@ -120,13 +133,13 @@ for {set index 0} {$index < 4} {incr index} {
     lappend lines [device XMI$index ifq ifq vss vss nfet_01v8 8 16 "input unit $index of 4, 1 uA each at f0 code 31"]
 }
 lappend lines ""
-lappend lines "* sink from the rail diode, 2 of 4 units"
-for {set index 0} {$index < 2} {incr index} {
-    lappend lines [device XMS$index rail ifq vss vss nfet_01v8 8 16 "sink unit $index of 2"]
+lappend lines "* sink from the rail diode, 8 units for twice ifq"
+for {set index 0} {$index < 8} {incr index} {
+    lappend lines [device XMS$index rail ifq vss vss nfet_01v8 8 16 "sink unit $index of 8"]
 }
 lappend lines ""
-lappend lines "* rail diode, 5 units at ifq / 10"
-unit lines XR rail rail "diode, 5 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 5 1.68
+lappend lines "* rail diode, 20 units at ifq / 10"
+unit lines XR rail rail "diode, 20 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 20 1.68
 lappend lines ""
 bit_gates lines $bits
 rail_kicker lines rail ifq 1.68
