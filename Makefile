@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings clean
+.PHONY: all system test unit signoff corners review crossings dacs clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -23,6 +23,10 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# code DAC netlists from their generator
+dacs:
+	tclsh tools/gen_dacs.tcl
 
 # every bench at every corner, recorded under runs/
 corners:

@@ -1,9 +1,10 @@
 # Code DAC netlist writer
 #
-# Run from the project root: tclsh tools/gen_dacs.tcl
-# It writes cells/dac_f0.spice and cells/dac_q.spice.
+# Run from anywhere: tclsh tools/gen_dacs.tcl ?folder?
+# It writes dac_f0.spice and dac_q.spice into the folder, cells/ by default.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set folder [expr {$argc > 0 ? [lindex $argv 0] : [file join $root cells]}]
 
 # junction areas and perimeters of an nf=1 device
 proc diffusion {width} {
@@ -117,7 +118,7 @@ lappend lines "Cw_rail rail vss 20f"
 lappend lines "Cw_kflag kflag vss 2f"
 lappend lines "Cw_kick kick vss 2f"
 lappend lines ".ends dac_f0"
-write_cell [file join $root cells dac_f0.spice] $lines
+write_cell [file join $folder dac_f0.spice] $lines
 
 # Q DAC, iq = ifq (code + 3) / 10
 # The Q units keep L 60 for matching, so the rail diode runs at twice ifq for speed.
@@ -151,4 +152,4 @@ lappend lines "Cw_rail rail vss 10f"
 lappend lines "Cw_kflag kflag vss 2f"
 lappend lines "Cw_kick kick vss 2f"
 lappend lines ".ends dac_q"
-write_cell [file join $root cells dac_q.spice] $lines
+write_cell [file join $folder dac_q.spice] $lines
