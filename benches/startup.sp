@@ -17,20 +17,24 @@ XLM master_load master_load 0 0 sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=
 
 .control
 set num_threads=1
-save i(vdd) i(vmaster)
+save i(vmaster) @m.xdut.xota4.xmt.msky130_fd_pr__nfet_01v8[id]
+
+* lowest trimmed f0 code over the corners tt, ss_cold and ff_hot
+set trim_code = 12
 
 * live operating point, code 31
 op
 let iref_op_ua = i(vmaster)*1e6
-let idd_op_ua = -i(vdd)*1e6
+let tail31_op_ua = @m.xdut.xota4.xmt.msky130_fd_pr__nfet_01v8[id]*1e6
 set iref_op_text = "$&iref_op_ua"
-set idd31_text = "$&idd_op_ua"
-print iref_op_ua idd_op_ua
+set tail31_op_text = "$&tail31_op_ua"
+print iref_op_ua tail31_op_ua
 
 * ramp at code 31
 tran 10n 30u
+let tail = @m.xdut.xota4.xmt.msky130_fd_pr__nfet_01v8[id]
 meas tran iref_final avg i(vmaster) from=29u to=30u
-meas tran idd_final avg i(vdd) from=29u to=30u
+meas tran tail31_final avg tail from=29u to=30u
 let iref_op_ua = $iref_op_text
 let iref_ua = iref_final*1e6
 let live_err_pct = 100*abs(iref_ua - iref_op_ua)/max(abs(iref_op_ua), 1e-6)
@@ -45,36 +49,38 @@ if (iref_op_ua gt 5) and (iref_op_ua lt 20) and (live_err_pct lt 2)
 end
 print master_settle_us
 
-* supply current of the whole filter, which carries every OTA tail
-let settle31_us = 1000
-let idd_live31_pct = 100*abs(-idd_final*1e6 - $idd31_text)/$idd31_text
-if idd_live31_pct lt 2
-  let dev = abs(i(vdd) - idd_final)/abs(idd_final)
-  meas tran t_idd31 when dev=0.02 cross=last
-  let settle31_us = t_idd31*1e6
+* OTA4 tail current, which follows the f0 DAC and the master current
+let tail31_us = 1000
+let tail31_live_pct = 100*abs(tail31_final*1e6 - $tail31_op_text)/$tail31_op_text
+if tail31_live_pct lt 2
+  let dev = abs(tail - tail31_final)/abs(tail31_final)
+  meas tran t_tail31 when dev=0.02 cross=last
+  let tail31_us = t_tail31*1e6
 end
-print idd_live31_pct settle31_us
-set settle31_text = "$&settle31_us"
+print tail31_live_pct tail31_us
+set tail31_text = "$&tail31_us"
 
-* again at code 20, the lowest trimmed code
-alterparam f0code=20
+* again at the lowest trimmed code
+alterparam f0code=$trim_code
 reset
+save i(vmaster) @m.xdut.xota4.xmt.msky130_fd_pr__nfet_01v8[id]
 op
-let idd_op20_ua = -i(vdd)*1e6
-set idd20_text = "$&idd_op20_ua"
-print idd_op20_ua
+let tail_trim_op_ua = @m.xdut.xota4.xmt.msky130_fd_pr__nfet_01v8[id]*1e6
+set tail_trim_op_text = "$&tail_trim_op_ua"
+print tail_trim_op_ua
 tran 10n 30u
-meas tran idd_final20 avg i(vdd) from=29u to=30u
-let settle20_us = 1000
-let idd_live20_pct = 100*abs(-idd_final20*1e6 - $idd20_text)/$idd20_text
-if idd_live20_pct lt 2
-  let dev = abs(i(vdd) - idd_final20)/abs(idd_final20)
-  meas tran t_idd20 when dev=0.02 cross=last
-  let settle20_us = t_idd20*1e6
+let tail_trim = @m.xdut.xota4.xmt.msky130_fd_pr__nfet_01v8[id]
+meas tran tail_trim_final avg tail_trim from=29u to=30u
+let tail_trim_us = 1000
+let tail_trim_live_pct = 100*abs(tail_trim_final*1e6 - $tail_trim_op_text)/$tail_trim_op_text
+if tail_trim_live_pct lt 2
+  let dev = abs(tail_trim - tail_trim_final)/abs(tail_trim_final)
+  meas tran t_tail_trim when dev=0.02 cross=last
+  let tail_trim_us = t_tail_trim*1e6
 end
-print idd_live20_pct settle20_us
+print tail_trim_live_pct tail_trim_us
 
-let settle_us = max($settle31_text, settle20_us)
+let settle_us = max($tail31_text, tail_trim_us)
 print settle_us
 .endc
 .end
