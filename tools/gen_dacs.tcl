@@ -64,14 +64,15 @@ proc output_copy {lines_var copy bits units_on width} {
     lappend lines ""
 }
 
-# Rail start-up: a replica unit against a sink at half its current flags a rail
+# Rail start-up: a replica unit against a sink of about 50 nA flags a rail
 # that has not come down yet, and the kicker then pulls the rail to ground.
-# The diode pulls any undershoot back within a few hundred ns.
+# The rail overshoots below its live value, and the diode pulls it back within about
+# 1.5 us at ss_cold.
 proc rail_kicker {lines_var gate sink_gate width} {
     upvar $lines_var lines
     lappend lines "* rail start-up"
     unit lines XKR $gate kflag "replica unit" 1 $width
-    lappend lines [device XKS kflag $sink_gate vss vss nfet_01v8 0.42 16 "about 60 nA, half the replica's current"]
+    lappend lines [device XKS kflag $sink_gate vss vss nfet_01v8 0.42 16 "about 50 nA, under the replica unit's live current"]
     lappend lines [device XKIp kick kflag vdd vdd pfet_01v8 0.42 1 "flag inverter, idle once the rail is live"]
     lappend lines [device XKIn kick kflag vss vss nfet_01v8 0.42 1 "flag inverter"]
     lappend lines [device XKP $gate kick vss vss nfet_01v8 1 0.5 "pulls the rail down until the replica conducts"]
