@@ -1,9 +1,10 @@
 # Code DAC netlist writer
 #
-# Run from the project root: tclsh tools/gen_dacs.tcl
-# It writes cells/dac_f0.spice and cells/dac_q.spice.
+# Run from anywhere: tclsh tools/gen_dacs.tcl ?folder?
+# It writes dac_f0.spice and dac_q.spice into the folder, cells/ by default.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set folder [expr {$argc > 0 ? [lindex $argv 0] : [file join $root cells]}]
 
 # junction areas and perimeters of an nf=1 device
 proc diffusion {width} {
@@ -17,15 +18,23 @@ proc device {name drain gate source bulk model width length reason {count 1}} {
     return "$name $drain $gate $source $bulk sky130_fd_pr__$model w=$width l=$length nf=1 [diffusion $width]$copies \$ $reason"
 }
 
-# One unit is three pfet_01v8_lvt L 20 in series: L 60 puts it in strong
-# inversion at 0.125 uA. A leg of n units is one instance with m=n mult=n, whose single
-# draw carries the mismatch of n units averaged. Separate instances for every
-# unit gave the same statistics but made one operating point take about 1 s.
+# A unit is a stack of pfet_01v8_lvt L 20 devices, deep in strong inversion at its
+# current. A leg of n units is one instance with m=n mult=n, whose single draw
+# carries the mismatch of n units averaged. Separate instances for every unit gave
+# the same statistics but made one operating point take about 1 s.
+variable stack 3
+
 proc unit {lines_var name gate drain reason {count 1} {width 0.42}} {
     upvar $lines_var lines
-    lappend lines [device ${name}a ${name}m $gate vdd vdd pfet_01v8_lvt $width 20 $reason $count]
-    lappend lines [device ${name}b ${name}n $gate ${name}m vdd pfet_01v8_lvt $width 20 "middle third" $count]
-    lappend lines [device ${name}c $drain $gate ${name}n vdd pfet_01v8_lvt $width 20 "lower third" $count]
+    variable stack
+    set top vdd
+    for {set level 1} {$level <= $stack} {incr level} {
+        set suffix [string index abc [expr {$level - 1}]]
+        set bottom [expr {$level == $stack ? $drain : "$name$level"}]
+        set text [expr {$level == 1 ? $reason : "device $level of $stack in the stack"}]
+        lappend lines [device $name$suffix $bottom $gate $top vdd pfet_01v8_lvt $width 20 $text $count]
+        set top $bottom
+    }
 }
 
 # Each bit's legs take their gates from a node that a pass device ties to the
@@ -42,12 +51,12 @@ proc bit_gates {lines_var bits} {
     lappend lines ""
 }
 
-# one output copy: an always-on leg and a binary leg per bit, all on the output
-proc output_copy {lines_var copy bits lsb_units width} {
+# one output copy: an always-on leg and binary legs of 1, 2, 4, ... units
+proc output_copy {lines_var copy bits units_on width} {
     upvar $lines_var lines
     lappend lines "* copy $copy"
-    unit lines XU${copy}_on rail $copy "$lsb_units units, always on" $lsb_units $width
-    set count $lsb_units
+    unit lines XU${copy}_on rail $copy "$units_on units, always on" $units_on $width
+    set count 1
     foreach bit $bits {
         unit lines XU${copy}_$bit g_$bit $copy "$count units" $count $width
         set count [expr {$count * 2}]
@@ -55,14 +64,15 @@ proc output_copy {lines_var copy bits lsb_units width} {
     lappend lines ""
 }
 
-# Rail start-up: a replica unit against a sink at half its current flags a rail
+# Rail start-up: a replica unit against a sink of about 50 nA flags a rail
 # that has not come down yet, and the kicker then pulls the rail to ground.
-# The diode pulls any undershoot back within a few hundred ns.
+# The rail overshoots below its live value, and the diode pulls it back within about
+# 1.5 us at ss_cold.
 proc rail_kicker {lines_var gate sink_gate width} {
     upvar $lines_var lines
     lappend lines "* rail start-up"
     unit lines XKR $gate kflag "replica unit" 1 $width
-    lappend lines [device XKS kflag $sink_gate vss vss nfet_01v8 0.42 16 "about 60 nA, half the replica's current"]
+    lappend lines [device XKS kflag $sink_gate vss vss nfet_01v8 0.42 16 "about 50 nA, under the replica unit's live current"]
     lappend lines [device XKIp kick kflag vdd vdd pfet_01v8 0.42 1 "flag inverter, idle once the rail is live"]
     lappend lines [device XKIn kick kflag vss vss nfet_01v8 0.42 1 "flag inverter"]
     lappend lines [device XKP $gate kick vss vss nfet_01v8 1 0.5 "pulls the rail down until the replica conducts"]
@@ -76,7 +86,10 @@ proc write_cell {path lines} {
     puts "gen_dacs: wrote $path"
 }
 
-# f0 DAC
+# f0 DAC, If = iref (code + 17) / 120
+# Two devices (L 40) a unit halve the rail's time constant against L 60, which the
+# start-up from a supply ramp needs, and leave the mismatch well inside the DAC rows.
+set stack 2
 set bits {f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0}
 set lines {}
 lappend lines "* Seven-bit current DAC"
@@ -93,22 +106,24 @@ for {set index 0} {$index < 8} {incr index} {
     lappend lines [device XMS$index rail iref vss vss nfet_01v8 8 16 "sink unit $index of 8"]
 }
 lappend lines ""
-lappend lines "* rail diode, 64 units at 0.125 uA"
-unit lines XR rail rail "diode, 64 units" 64
+lappend lines "* rail diode, 96 units at iref / 120"
+unit lines XR rail rail "diode, 96 units" 96
 lappend lines ""
 bit_gates lines $bits
 rail_kicker lines rail iref 0.42
 foreach copy {if2 if3 if4 ifq} {
-    output_copy lines $copy [lreverse $bits] 1 0.42
+    output_copy lines $copy [lreverse $bits] 17 0.42
 }
 lappend lines "* wire loads"
 lappend lines "Cw_rail rail vss 20f"
 lappend lines "Cw_kflag kflag vss 2f"
 lappend lines "Cw_kick kick vss 2f"
 lappend lines ".ends dac_f0"
-write_cell [file join $root cells dac_f0.spice] $lines
+write_cell [file join $folder dac_f0.spice] $lines
 
-# Q DAC, two units a step because the Q step is four f0 steps
+# Q DAC, iq = ifq (code + 3) / 10
+# The Q units keep L 60 for matching, so the rail diode runs at twice ifq for speed.
+set stack 3
 set bits {q_4 q_3 q_2 q_1 q_0}
 set lines {}
 lappend lines "* Five-bit current DAC"
@@ -120,22 +135,22 @@ for {set index 0} {$index < 4} {incr index} {
     lappend lines [device XMI$index ifq ifq vss vss nfet_01v8 8 16 "input unit $index of 4, 1 uA each at f0 code 31"]
 }
 lappend lines ""
-lappend lines "* sink from the rail diode, 2 of 4 units"
-for {set index 0} {$index < 2} {incr index} {
-    lappend lines [device XMS$index rail ifq vss vss nfet_01v8 8 16 "sink unit $index of 2"]
+lappend lines "* sink from the rail diode, 8 units for twice ifq"
+for {set index 0} {$index < 8} {incr index} {
+    lappend lines [device XMS$index rail ifq vss vss nfet_01v8 8 16 "sink unit $index of 8"]
 }
 lappend lines ""
-lappend lines "* rail diode, 8 units at ifq / 16"
-unit lines XR rail rail "diode, 8 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 8 1.68
+lappend lines "* rail diode, 20 units at ifq / 10"
+unit lines XR rail rail "diode, 20 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 20 1.68
 lappend lines ""
 bit_gates lines $bits
 rail_kicker lines rail ifq 1.68
 foreach copy {iq1 iq5} {
-    output_copy lines $copy [lreverse $bits] 2 1.68
+    output_copy lines $copy [lreverse $bits] 3 1.68
 }
 lappend lines "* wire loads"
 lappend lines "Cw_rail rail vss 10f"
 lappend lines "Cw_kflag kflag vss 2f"
 lappend lines "Cw_kick kick vss 2f"
 lappend lines ".ends dac_q"
-write_cell [file join $root cells dac_q.spice] $lines
+write_cell [file join $folder dac_q.spice] $lines
