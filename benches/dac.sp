@@ -60,7 +60,7 @@ let idd_bias_ua = -i(vdd)*1e6 - (if2_ua + if3_ua + if4_ua + ifq_ua + iq1_ua + iq
 print idd_bias_ua
 
 * f0 sweep over every code, at Q code 7
-* Law If = iref (code + 17) / 120, 4.0 uA at code 31 from 10 uA
+* Law If = iref (code + 33) / 160, 4.0 uA at code 31 from 10 uA
 * The error is the worst of the four copies against it.
 set code_text = 0
 set last2 = 0
@@ -86,7 +86,7 @@ while $code_text lt 128
   alter vb5 dc = $&b5
   alter vb6 dc = $&b6
   op
-  let ideal = i(vmref)*($code_text + 17)/120
+  let ideal = i(vmref)*($code_text + 33)/160
   let e2 = 100*(i(vl2)/ideal - 1)
   let e3 = 100*(i(vl3)/ideal - 1)
   let e4 = 100*(i(vl4)/ideal - 1)
@@ -118,7 +118,7 @@ echo f0_err_max_pct = $err_text
 echo f0_nonmono = $f0_nonmono
 
 * Q sweep over every code, at f0 code 31
-* Law iq = ifq (code + 3) / 10, so iq = ifq at Q code 7
+* Law iq = ifq (code + 6) / 13, so iq = ifq at Q code 7
 alter vb4 dc = $vhigh_text
 alter vb3 dc = $vhigh_text
 alter vb2 dc = $vhigh_text
@@ -144,7 +144,7 @@ while $code_text lt 32
   alter vq3 dc = $&b3
   alter vq4 dc = $&b4
   op
-  let ideal = i(vmq)*($code_text + 3)/10
+  let ideal = i(vmq)*($code_text + 6)/13
   let e1 = 100*(i(vl1)/ideal - 1)
   let e5 = 100*(i(vl5)/ideal - 1)
   let err = max(abs(e1), abs(e5))

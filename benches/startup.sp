@@ -20,7 +20,7 @@ set num_threads=1
 save i(vmaster) @m.xdut.xota4.xmt.msky130_fd_pr__nfet_01v8[id]
 
 * lowest trimmed f0 code over the corners tt, ss_cold and ff_hot
-set trim_code = 12
+set trim_code = 8
 
 * live operating point, code 31
 op

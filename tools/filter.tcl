@@ -3,8 +3,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval filter {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable trim_first 8
-    variable trim_last 90
+    variable trim_first 0
+    variable trim_last 127
     variable trim_target 1e6
     variable nominal_code 31
 }

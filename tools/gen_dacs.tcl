@@ -86,7 +86,7 @@ proc write_cell {path lines} {
     puts "gen_dacs: wrote $path"
 }
 
-# f0 DAC, If = iref (code + 17) / 120
+# f0 DAC, If = iref (code + 33) / 160
 # Two devices (L 40) a unit halve the rail's time constant against L 60, which the
 # start-up from a supply ramp needs, and leave the mismatch well inside the DAC rows.
 set stack 2
@@ -106,13 +106,13 @@ for {set index 0} {$index < 8} {incr index} {
     lappend lines [device XMS$index rail iref vss vss nfet_01v8 8 16 "sink unit $index of 8"]
 }
 lappend lines ""
-lappend lines "* rail diode, 96 units at iref / 120"
-unit lines XR rail rail "diode, 96 units" 96
+lappend lines "* rail diode, 128 units at iref / 160"
+unit lines XR rail rail "diode, 128 units" 128
 lappend lines ""
 bit_gates lines $bits
 rail_kicker lines rail iref 0.42
 foreach copy {if2 if3 if4 ifq} {
-    output_copy lines $copy [lreverse $bits] 17 0.42
+    output_copy lines $copy [lreverse $bits] 33 0.42
 }
 lappend lines "* wire loads"
 lappend lines "Cw_rail rail vss 20f"
@@ -121,7 +121,7 @@ lappend lines "Cw_kick kick vss 2f"
 lappend lines ".ends dac_f0"
 write_cell [file join $folder dac_f0.spice] $lines
 
-# Q DAC, iq = ifq (code + 3) / 10
+# Q DAC, iq = ifq (code + 6) / 13
 # The Q units keep L 60 for matching, so the rail diode runs at twice ifq for speed.
 set stack 3
 set bits {q_4 q_3 q_2 q_1 q_0}
@@ -140,13 +140,13 @@ for {set index 0} {$index < 8} {incr index} {
     lappend lines [device XMS$index rail ifq vss vss nfet_01v8 8 16 "sink unit $index of 8"]
 }
 lappend lines ""
-lappend lines "* rail diode, 20 units at ifq / 10"
-unit lines XR rail rail "diode, 20 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 20 1.68
+lappend lines "* rail diode, 26 units at ifq / 13"
+unit lines XR rail rail "diode, 24 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 26 1.68
 lappend lines ""
 bit_gates lines $bits
 rail_kicker lines rail ifq 1.68
 foreach copy {iq1 iq5} {
-    output_copy lines $copy [lreverse $bits] 3 1.68
+    output_copy lines $copy [lreverse $bits] 6 1.68
 }
 lappend lines "* wire loads"
 lappend lines "Cw_rail rail vss 10f"
