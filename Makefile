@@ -31,7 +31,7 @@ dacs:
 # every bench at every corner, recorded under runs/
 corners:
 	mkdir -p runs
-	$(SIM) bp bs thd noise stab modes trim tune startup ota --corner $(CORNERS) | tee runs/corners.txt
+	$(SIM) bp bs thd noise stab modes trim tune startup ota dac offset decoder --corner $(CORNERS) | tee runs/corners.txt
 
 # the runs that cover the findings of the plan's design review
 review:

@@ -88,6 +88,147 @@ extracted yet.
        on the PMOS gate, the bias stayed at 45 pA after the ramp and the bench
        printed a settle time of 1000 us.
 
+Review of the first cut
+-----------------------
+
+The first-cut netlists and figures were reviewed against the specification once the
+schematic met every binding row but the output noise. The findings changed the OTA,
+the code DACs, the bias reference and several benches. The figures come from
+``make corners`` (runs/corners.txt), in which the loop is simulated from its
+extracted layout, and ``make crossings`` (runs/crossings.txt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - 11
+     - LP noise 171 uVrms at tt and 193 at ff_hot against 150. The noise report
+       gave block totals only, which hid that thermal noise of the pairs and
+       NMOS mirrors led.
+     - serious
+     - C1 = C2 = 20 pF, OTA bias 4 uA with the overhead cut to a quarter of the
+       tail plus ib/5, degenerated NMOS mirror units, larger mirror gates.
+       ``noise`` reports the worse of code 31 and the trimmed code, per block
+       and per role.
+     - ``noise``: 101 uVrms (tt), 88 (ss_cold), 121 (ff_hot, trimmed code 8).
+       Pairs 79, NMOS mirrors 44, PMOS mirrors 47 uVrms at tt (schematic run).
+       ``idd`` at tt: 312 uA. Row lp_noise.
+   * - 12
+     - f0 fell at the top codes at ff_hot (1.81 MHz at code 95, 1.68 at 127),
+       because the cascode bias collapsed and the NMOS diode node rose above its
+       cascode's source.
+     - serious
+     - A wider, shorter NMOS diode over a shorter resistor, L 1 output cascodes,
+       and DAC laws with an offset, If = Iref (code + 33)/160 and
+       Iq = If (code + 6)/13, that hold the top currents below the fold at ff,
+       85 C, 1.62 V.
+     - ``tune``: 0 wrong steps for f0 and Q at tt, ss_cold, ff_hot and at the
+       crossing ff_hot_lowv. ``ota``: gm rises at every code at every corner.
+       Rows f0_monotone, q_monotone, ota_gm_rising.
+   * - 13
+     - 11 of 30 mismatch samples of the f0 DAC had a falling step, from 80 nA
+       units in weak inversion and one mirror spanning 128 to 1.
+     - serious
+     - One bank of PMOS units (two L 20 devices) per output copy, switched at
+       the gates, each copy loaded by an OTA ib diode in the bench.
+     - ``dac`` with 30 samples at tt: no falling step, f0 error 1.37% and Q
+       error 1.14% at worst. Rows dac_*_mismatch.
+   * - 14
+     - Start-up was timed on the master current only (1.0 us), while the OTA
+       currents took 12.8 us at ss_cold.
+     - serious
+     - ``startup`` times OTA4's tail at code 31 and at the lowest trimmed code
+       (8). The Q DAC's rail diode runs at twice ifq.
+     - ``startup``: 5.7 us at ss_cold, master 1.5 us. Row bias_settle.
+   * - 15
+     - Crossings of passives against transistors were recorded as not runnable.
+     - minor
+     - crossings/crossings.toml includes the sign-off configuration and adds
+       ss with low R and C, ff with high R and C, and ff at 85 C and 1.62 V.
+     - ``make crossings``: see runs/crossings.txt.
+   * - 16
+     - The master current moved 12.5% from 1.62 V to 1.98 V at ss_cold.
+     - minor
+     - Cascoded beta-multiplier mirrors and output.
+     - ``dac`` at ss_cold: 6.861 to 6.902 uA, +0.6%.
+   * - 17
+     - Untrimmed f0 spread with a sigma of 4.9% under mismatch.
+     - minor
+     - Larger bias devices and wider resistor segments. The trim range covers
+       the spread at every corner.
+     - ``bp`` with 30 samples at tt: sigma 2.1%, 0.99 to 1.07 MHz. Trimmed codes
+       29, 54 and 8 of 0 to 127.
+   * - 18
+     - The ``modes`` shapes were said to hold only at Q = 1.
+     - minor
+     - The shapes are now written from the fitted f0 and Q. The old ratio form
+       held at every Q as well, because every tap but the band-pass scales with
+       gm1/gm4.
+     - ``modes`` at Q codes 2 and 20: 5 of 5 at every corner. Row
+       function_q_codes.
+   * - 19
+     - ``stab`` repeated the analog top to break OTA4's loop.
+     - minor
+     - shiquad_core holds everything but OTA4, and both ``shiquad`` and ``stab``
+       instantiate it.
+     - ``stab``: phase margin 75.6 deg, vout pole 15.8 MHz at worst. Rows
+       iv_phase_margin, vout_pole.
+
+Review of the resized OTA
+-------------------------
+
+The resized OTA and its budgets were reviewed by arithmetic and single runs before
+the DAC laws were fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - 20
+     - At ff, 85 C, 1.62 V, low R and C, f0 peaked at the current of old code 90
+       and fell beyond, so a law with its top at 3 times nominal still folded.
+     - serious
+     - Top of the f0 law at 2.5 times nominal, Q law top at 2.85 times.
+     - ``tune`` on crossings/crossings.toml at ff_hot_lowv: 0 wrong steps.
+   * - 21
+     - No law reaches both 0.5 MHz and 2 MHz at every corner below the fold.
+     - minor
+     - None. The stretch rows stay printed as unmet.
+     - ``tune``: 0.86 MHz lowest at ff_hot, 1.50 MHz highest at ss_cold.
+   * - 22
+     - The excess phase with out2 parked is over the 1.2 deg budget at ff_hot,
+       and the row reads the unparked case only.
+     - minor
+     - None yet. The notch it feeds holds.
+     - ``ota``: 1.24 deg parked at ff_hot (schematic). ``bs`` on the extracted
+       loop: 28.1 dB. Listed in signoff/pending with the extracted OTA's phase.
+   * - 23
+     - LP THD at ss_cold misses the -40 dBc target.
+     - minor
+     - None. A W/L 4.8 pair gave -39.3 dBc.
+     - ``thd``: -39.5 dBc at ss_cold. Listed in signoff/pending.
+   * - 24
+     - The LP offset row passes at tt, but the same seeds exceed it elsewhere.
+     - minor
+     - Larger PMOS mirror units (2.0 um2) and a W/L 8 pair.
+     - ``offset`` with 30 samples: 19.1 mV at tt, 20.6 mV at ss_cold. Listed in
+       signoff/pending.
+   * - 25
+     - Supply current spread under mismatch uses the Idd margin.
+     - minor
+     - Larger bias devices (finding 17).
+     - ``offset`` with 30 samples at tt: 296 to 325 uA. Row idd_mismatch.
+
 Cases found to hold
 -------------------
 

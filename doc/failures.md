@@ -69,4 +69,31 @@ Shortening only the cascodes on the diode side of the PMOS mirror (L 0.5 against
 The LP output offset over 30 mismatch samples at tt reached 21.2 mV (sigma 5.4 mV, bench `offset`) with PMOS mirror units of 1.6 um2. Removing the mismatch of single device groups in scratch copies showed the PMOS mirror units as 4.7 mV of the 5.4 mV. Units of 2.0 um2 with a W/L 8 pair bring the worst sample to 18.7 mV (sigma 4.8 mV), within the 1.2 deg phase budget because the NMOS units were made smaller at the same time.
 
 ## Tuning fold at ff_hot
-With If = 4 uA (code + 1)/32, f0 at ff_hot peaked at code 112 (2.75 MHz) and fell by 1.4% up to code 127 (bench `tune`), because the constant-gm reference gives 1.42 times the tt current there, so code 127 asks 23 uA of ib and gm stops rising above about 20 uA. At ff, 85 C and 1.62 V the fold starts at 11 uA equivalent. The f0 and Q DAC laws were given an offset so that the top codes stay below the fold.
+With If = 4 uA (code + 1)/32, f0 at ff_hot peaked at code 112 (2.75 MHz) and fell by 1.4% up to code 127 (bench `tune`), because the constant-gm reference gives 1.42 times the tt current there, so code 127 asks 23 uA of ib and gm stops rising above about 20 uA. At ff, 85 C and 1.62 V the fold starts at 11 uA equivalent. The f0 and Q DAC laws were given an offset, If = Iref (code + 33)/160 and Iq = If (code + 6)/13, so that the top codes stay below the fold. A first offset law with its top at 3 times nominal still folded at ff, 85 C, 1.62 V (bench `tune` on crossings/crossings.toml).
+
+## DAC mirror over 128 to 1
+One output mirror carrying the whole code range sat in weak inversion at code 0, and its mismatch alone broke the 2% row (bench `dac`). Each output copy now has its own bank of PMOS units at a constant unit current.
+
+## DAC input diode with a self-cascode
+The self-cascoded input diode left the input units at 0.03 to 0.10 V of Vds, giving gain errors of +17% to +250%. A plain diode of L 16 devices replaced it.
+
+## DAC leg switches
+pfet_01v8 series switches were nearly off at ss_cold (up to 10.6% error), and short low-threshold switches leaked at ff_hot (+78% to +179% at code 0). The legs are switched at their gates instead.
+
+## DAC units as separate instances
+With every unit its own instance (about 1,300 devices) an operating point took about 1 s. Each leg is one instance with m and mult, whose single mismatch draw is scaled as the average of its units.
+
+## Slow Q DAC rail at start-up
+The rail kicker pulled the Q rail below its live value, and its small diode current took 3 to 4 us to bring it back, so OTA1's tail settled after 12.4 us at ss_cold (bench `startup`). The rail diode now runs at twice ifq, and the f0 units are two L 20 devices instead of three.
+
+## Cascoded bias dead after the ramp
+With the beta multiplier's mirrors cascoded, the cascode gate floated to vdd while the loop was dead, and the bias stayed off at tt and ss_cold (bench `startup`). XMS5 pulls the cascode gate down from the start-up flag.
+
+## Long narrow pfet_01v8 at ss
+pfet_01v8 at W 0.42 / L 20 falls in a model bin with negative Pclm at ss. Two L 10 devices in series replace it.
+
+## Loop probe on the extracted netlist
+`loop` read OTA1's tail current by a device probe, which the extracted loop_core does not have, so every run gave no value. The bench checks the bias by the supply current.
+
+## Estimated wire loads
+The extracted OTA has 17 to 23 fF on da, db and nd, 21 fF on the tail and 51 fF on vbp, against 2 to 3 fF estimated, which raises its excess phase from 1.10 to 1.51 deg at ff_hot.
