@@ -116,7 +116,7 @@ extracted layout, and ``make crossings`` (runs/crossings.txt).
        ``noise`` reports the worse of code 31 and the trimmed code, per block
        and per role.
      - ``noise``: 101 uVrms (tt), 88 (ss_cold), 121 (ff_hot, trimmed code 8).
-       Pairs 79, NMOS mirrors 44, PMOS mirrors 47 uVrms at tt (schematic run).
+       Pairs 79, NMOS mirrors 44, PMOS mirrors 47 uVrms at tt (schematic run, runs/noise_roles.txt).
        ``idd`` at tt: 312 uA. Row lp_noise.
    * - 12
      - f0 fell at the top codes at ff_hot (1.81 MHz at code 95, 1.68 at 127),
@@ -150,7 +150,10 @@ extracted layout, and ``make crossings`` (runs/crossings.txt).
      - minor
      - crossings/crossings.toml includes the sign-off configuration and adds
        ss with low R and C, ff with high R and C, and ff at 85 C and 1.62 V.
-     - ``make crossings``: see runs/crossings.txt.
+     - ``make crossings``: f0 and Q monotonic and bp_q met at all three added
+       corners. The 1.21 deg phase at ff and 1.62 V is now 1.12 deg. Out1
+       resistance 1.38 MOhm at ss with low R and C, and f0 DAC error 2.11% at ff
+       with high R and C, are listed in signoff/pending.
    * - 16
      - The master current moved 12.5% from 1.62 V to 1.98 V at ss_cold.
      - minor
