@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings layout plot dacs clean
+.PHONY: all system test unit signoff corners review crossings layout plot dacs ota-drawn clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -62,6 +62,12 @@ PYTHON_EXE ?= python3
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/loop_core.gds doc/loop_core.png
+
+# the OTA's phase from its extracted layout, against the schematic
+ota-drawn: layout
+	mkdir -p runs
+	( signoff sim crossings/ota_drawn.toml ota_phase --corner tt,ss_cold,ff_hot ; \
+	  signoff sim crossings/ota_drawn.toml ota_phase --corner tt,ss_cold,ff_hot --schematic ) | tee runs/ota_drawn.txt
 
 clean:
 	rm -rf build

@@ -26,7 +26,7 @@ XMC2 out2 vbp p2 vdd sky130_fd_pr__pfet_01v8_lvt w=25.6 l=1 nf=4 ad=3.712 as=5.5
 XMP3 p3 db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.56 l=0.8 nf=1 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 $ 1:1 to the nmos diode
 XMC3 nd vbp p3 vdd sky130_fd_pr__pfet_01v8_lvt w=12.8 l=1 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76 $ cascode, as XMCA
 XMN0 nd nd n0 vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=1.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ shared diode; W/L 2.7 keeps nd below the XMC3 cascode's source at the code-127 current, ss_cold
-XRN0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ about 7 kOhm: cuts the unit's noise current and raises rout; longer folds gm at the top codes at ss_cold
+XRN0 n0 vss vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ about 8 kOhm: cuts the unit's noise current and raises rout; longer folds gm at the top codes at ss_cold
 
 * Copy the NMOS diode to both outputs, no cascode (headroom at ss_cold)
 XMN1 out1 nd n1 vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=1.25 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 $ out1 1:1

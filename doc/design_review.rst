@@ -214,7 +214,8 @@ the DAC laws were fixed.
      - minor
      - None yet. The notch it feeds holds.
      - ``ota``: 1.24 deg parked at ff_hot (schematic). ``bs`` on the extracted
-       loop: 28.1 dB. Listed in signoff/pending with the extracted OTA's phase.
+       loop: 28.1 dB. The extracted OTA: 1.65 deg parked at ff_hot (``make
+       ota-drawn``). Listed in signoff/pending.
    * - 23
      - LP THD at ss_cold misses the -40 dBc target.
      - minor

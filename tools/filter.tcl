@@ -139,3 +139,18 @@ proc filter::run_codes {label bench header codes figure} {
     }
     return $results
 }
+
+# run a bench at the nominal and the trimmed code and pick the worse, as a dict of trim, runs, figures and worse
+proc filter::worse_of_codes {label bench header figure} {
+    variable trim_first
+    variable trim_last
+    variable nominal_code
+    puts stderr "$label: trim search over f0 codes $trim_first to $trim_last at 27 C and 1.8 V"
+    set trim [lindex [trim_search $header] 0]
+    puts stderr "$label: trimmed f0 code $trim"
+    set runs [run_codes $label $bench $header [list $nominal_code $trim] $figure]
+    set figures [dict map {code run} $runs {lindex $run 0}]
+    set worse [measure::worse_code $figures]
+    puts stderr "$label: f0 code $worse is the worse"
+    return [dict create trim $trim runs $runs figures $figures worse $worse]
+}

@@ -4,17 +4,10 @@ source [file join [file dirname [file normalize [info script]]] filter.tcl]
 try {
     set header [filter::slurp $env(SIGNOFF_HEADER)]
 
-    # find the corner's trimmed code by the trim search
-    puts stderr "thd: trim search over f0 codes $filter::trim_first to $filter::trim_last at 27 C and 1.8 V"
-    set trim [lindex [filter::trim_search $header] 0]
-    puts stderr "thd: trimmed f0 code $trim"
-
     # run the tone at the nominal and the trimmed code
-    set runs [filter::run_codes thd benches/thd.sp $header [list $filter::nominal_code $trim] thd_dbc]
-    set figures [dict map {code run} $runs {lindex $run 0}]
+    set result [filter::worse_of_codes thd benches/thd.sp $header thd_dbc]
+    dict with result {}
     set levels [dict map {code run} $runs {measure::figure [lindex $run 1] fund_mv}]
-    set worse [measure::worse_code $figures]
-    puts stderr "thd: f0 code $worse is the worse"
 } on error message {
     puts stderr "thd: $message"
     exit 1

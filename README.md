@@ -28,7 +28,7 @@ Shiquad adds one block to the published circuit: OTA5, a replica of gm1 on the b
 
 ## Results
 
-The figures below come from `make corners` (runs/corners.txt) and `signoff run signoff/loop_core.toml`. In every whole-filter bench the integrator loop, loop_core, is simulated from its extracted layout (capacitance only), and every other block is simulated from its schematic with estimated wire loads. The extracted column therefore holds the whole-filter figures, and the schematic column holds the figures of the blocks on their own benches. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Open items are listed in signoff/pending.
+The figures below come from `make corners` (runs/corners.txt), `signoff run signoff/shiquad.toml` (supply current) and `signoff run signoff/loop_core.toml` (area, wiring capacitance). In every whole-filter bench the integrator loop, loop_core, is simulated from its extracted layout (capacitance only), and every other block is simulated from its schematic with estimated wire loads. The extracted column therefore holds the whole-filter figures, and the schematic column holds the figures of the blocks on their own benches. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Open items are listed in signoff/pending.
 
 | Row | Limit | Worst, extracted loop | At | Status |
 |---|---|---|---|---|
@@ -52,14 +52,14 @@ The figures below come from `make corners` (runs/corners.txt) and `signoff run s
 |---|---|---|---|
 | OTA gm at 4 uA | | 127 uS (127 to 155) | ff_hot |
 | OTA out1 resistance | at least 1.5 MOhm | 1.54 MOhm | ss_cold |
-| OTA excess phase at 1.3 MHz | at most 1.2 deg | 1.10 deg (1.51 deg on the extracted OTA) | ff_hot |
+| OTA excess phase at 1.3 MHz | at most 1.2 deg | 1.10 deg (1.51 deg on the extracted OTA, `make ota-drawn`, runs/ota_drawn.txt, pending) | ff_hot |
 | OTA input noise at 1 MHz | at most 27 nV/rtHz | 30.4 nV/rtHz, missed, pending | ff_hot |
 | f0 DAC error, every code | at most 2% | 1.32% (1.37% over 30 samples at tt) | ff_hot |
 | Q DAC error, every code | at most 2% | 1.15% (1.14% over 30 samples at tt) | ss_cold |
 
 At the nominal codes the untrimmed f0 is 1.03 MHz at tt and spreads with a sigma of 2.1% over 30 mismatch samples (0.99 to 1.07 MHz). The trimmed codes are 29 (tt), 54 (ss_cold) and 8 (ff_hot), inside the 0 to 127 range with room for three sigma of mismatch at either end. f0 tunes from 0.62 to 1.89 MHz by code at tt (0.44 to 1.50 MHz at ss_cold, 0.86 to 2.35 MHz at ff_hot). The span that every corner reaches, 0.86 to 1.50 MHz, is short of the 0.5 to 2 MHz stretch rows, because the top code is held below the current where the OTA's gm stops rising at ff, 85 C and 1.62 V.
 
-loop_core is drawn by layout/loop_core.tcl on 82,900 um2 (332.9 um by 249.0 um), DRC clean in KLayout and Magic, and matches its schematic in LVS (99 devices). Its extraction adds 3,182 fF of wiring capacitance, of which about 1.1 pF sits on each of v1 and v2. Most of that is Magic's metal 4 to metal 3 coupling across the MIM units, counted on top of the device (about 73 fF a unit), which lowers the loop's f0 by about 5% and is absorbed by the trim. doc/loop_core.png shows the layout.
+loop_core is drawn by layout/loop_core.tcl on 82,900 um2 (332.9 um by 249.0 um), DRC clean in KLayout and Magic, and matches its schematic in LVS (99 devices). Its extraction adds 3,182 fF of wiring capacitance, of which about 1.1 pF sits on each of v1 and v2. The trim absorbs the f0 shift that it causes. doc/loop_core.png shows the layout.
 
 ## Pins and modes
 
@@ -97,6 +97,7 @@ You need ngspice 45, Tcl 8.6 with tcltest, Magic and KLayout (for `make plot`), 
 | `make layout` | draws loop_core with Magic into build/layout/loop_core.gds |
 | `make plot` | draws doc/loop_core.png from the layout |
 | `make dacs` | writes the DAC netlists from tools/gen_dacs.tcl |
+| `make ota-drawn` | the OTA's phase from its extracted layout and from its schematic, recorded in runs/ota_drawn.txt |
 | `signoff sim signoff/shiquad.toml BENCH --corner tt` | one bench at one corner while you work |
 
 The benches are plain ngspice decks in benches/, except `trim`, `noise`, `thd` and `tune`, which are Tcl command benches (tools/) that share the trim search. Every bench prints its figures as `name = number`. The Tcl tools and the DAC generator are tested by tests/all.tcl.

@@ -96,4 +96,4 @@ pfet_01v8 at W 0.42 / L 20 falls in a model bin with negative Pclm at ss. Two L 
 `loop` read OTA1's tail current by a device probe, which the extracted loop_core does not have, so every run gave no value. The bench checks the bias by the supply current.
 
 ## Estimated wire loads
-The extracted OTA has 17 to 23 fF on da, db and nd, 21 fF on the tail and 51 fF on vbp, against 2 to 3 fF estimated, which raises its excess phase from 1.10 to 1.51 deg at ff_hot.
+The extracted OTA has 17 to 23 fF on da, db and nd, 21 fF on the tail and 51 fF on vbp, against 2 to 3 fF estimated, which raises its excess phase from 1.10 to 1.51 deg at ff_hot (`make ota-drawn`).
