@@ -48,11 +48,14 @@ proc filter::expand {path cells {depth 0}} {
 }
 
 # build a run from a bench deck: set its .params, swap its control block, add the corner's models
-proc filter::deck {bench header {params {}} {control ""}} {
+# and the sign-off netlist, and any further netlists, whose cells replace the deck's includes
+proc filter::deck {bench header {params {}} {control ""} {netlists {}}} {
     variable root
     global env
     set path [file join $root $bench]
-    set text [expand $path [provided $env(SIGNOFF_NETLIST)]]
+    set netlists [linsert $netlists 0 $env(SIGNOFF_NETLIST)]
+    set cells [concat {*}[lmap netlist $netlists {provided $netlist}]]
+    set text [expand $path $cells]
     set title [lindex [split $text \n] 0]
     set text [join [lrange [split $text \n] 1 end] \n]
 
@@ -68,7 +71,8 @@ proc filter::deck {bench header {params {}} {control ""}} {
             error "$bench has no control block to replace"
         }
     }
-    return [join [list $title $header ".include $env(SIGNOFF_NETLIST)" $text] \n]
+    set includes [lmap netlist $netlists {string cat ".include " $netlist}]
+    return [join [list $title $header {*}$includes $text] \n]
 }
 
 # run one deck in batch, failing on any error or failed measure that the caller does not expect
@@ -76,10 +80,13 @@ proc filter::simulate {name text {may_fail_measures 0}} {
     global env
     set deck [file join $env(SIGNOFF_DIR) $name.sp]
     set log [file join $env(SIGNOFF_DIR) $name.log]
+    set notes [file join $env(SIGNOFF_DIR) $name.stderr]
     spill $deck $text
-    set failed [catch {exec ngspice -b $deck > $log 2>@1}]
+
+    # keep ngspice's notes apart, since they can land inside a printed line
+    set failed [catch {exec ngspice -b $deck > $log 2> $notes}]
     set output [slurp $log]
-    set lines [split $output \n]
+    set lines [split "$output\n[slurp $notes]" \n]
     if {$may_fail_measures} {
         set lines [lsearch -all -inline -not -regexp $lines {^Error: measure\M|^\s*meas\M.*\mfailed!$}]
     }
