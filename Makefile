@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings layout plot dacs ota-drawn clean
+.PHONY: all system test unit signoff corners review crossings layout plot dacs ota-drawn model clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -23,6 +23,11 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Verilog-A model, compiled by OpenVAF; the model bench compiles its own copy in its run folder
+model:
+	mkdir -p build/model
+	openvaf model/shiquad.va -o build/model/shiquad.osdi
 
 # code DAC netlists from their generator
 dacs:
