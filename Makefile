@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings layout plot dacs ota-drawn clean
+.PHONY: all system test unit signoff corners review crossings settle layout plot dacs ota-drawn clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -46,6 +46,17 @@ crossings:
 	mkdir -p runs
 	( signoff sim crossings/crossings.toml ota dac decoder loop startup bp tune --corner ss_lowrc,ff_highrc,ff_hot_lowv ; \
 	  $(SIM) ota dac decoder loop startup bp --corner ss_cold --at vdd=1.98 ) | tee runs/crossings.txt
+
+# tone settling after f0 code and mode steps, one corner at a time with its run time
+settle: layout
+	mkdir -p runs
+	@rm -f runs/settle.txt; \
+	for corner in tt ss_cold ff_hot; do \
+	  start=$$(date +%s); \
+	  { $(SIM) settle --corner $$corner -j 1 --out build/signoff/settle.$$corner || echo "settle $$corner: signoff sim failed"; } 2>&1 | tee -a runs/settle.txt; \
+	  echo "settle $$corner: run time $$(( $$(date +%s) - start )) s" | tee -a runs/settle.txt; \
+	done
+	@test "$$(grep -c 'settle_us=' runs/settle.txt)" -eq 3 || { echo "settle: a corner printed no settle_us"; exit 1; }
 
 # loop_core drawn by the Magic script, GDS under build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
