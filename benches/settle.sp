@@ -99,6 +99,9 @@ let lower = stop - tail_points
 let final = mean(env[$&lower,$&stop])
 let tone_start_mv = final*1e3
 print tone_start_mv
+if tone_start_mv lt 1
+  echo Error: no tone reaches vout
+end
 
 let settle_f0_us = 0
 let settle_mode_us = 0

@@ -97,3 +97,6 @@ pfet_01v8 at W 0.42 / L 20 falls in a model bin with negative Pclm at ss. Two L 
 
 ## Estimated wire loads
 The extracted OTA has 17 to 23 fF on da, db and nd, 21 fF on the tail and 51 fF on vbp, against 2 to 3 fF estimated, which raises its excess phase from 1.10 to 1.51 deg at ff_hot (`make ota-drawn`).
+
+## Resampled grid off the tone period
+linearize takes its step from the transient's own step only while that circuit is loaded. On a raw file loaded afresh it divides the span by the number of rows, which gave 4.967 ns for 5 ns. The 100-point window of the settle bench then missed the 500 ns tone period by 0.65%, and the tone level rippled by 0.7% at twice the tone. The bench linearizes in the same session as its transient and fails when the step does not fit the period.
