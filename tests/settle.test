@@ -15,14 +15,14 @@ proc synthetic_deck {levels taus {frequency 2e6}} {
         error "benches/settle.sp has no control block"
     }
     set hold 20e-6
-    set amplitude [lindex $levels end]
+    set amplitude ""
     for {set k [expr {[llength $levels] - 1}]} {$k >= 1} {incr k -1} {
         set level [lindex $levels $k]
         set previous [lindex $levels [expr {$k - 1}]]
         set tau [expr {[lindex $taus [expr {$k - 1}]] * 1e-6}]
         set edge [expr {$k * $hold}]
         set approach "$level + ($previous - $level)*exp(-(time - $edge)/$tau)"
-        if {$k == [llength $levels] - 1} {
+        if {$amplitude eq ""} {
             set amplitude $approach
         } else {
             set amplitude "(time < [expr {($k + 1) * $hold}] ? $approach : $amplitude)"
