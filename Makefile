@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings layout plot dacs ota-drawn clean
+.PHONY: all system test unit signoff corners review crossings layout plot dacs ota-drawn flow gates clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -27,6 +27,10 @@ signoff:
 # code DAC netlists from their generator
 dacs:
 	tclsh tools/gen_dacs.tcl
+
+# control logic through the OpenROAD flow, timed at its slow and fast corners
+flow:
+	tclsh tools/flow.tcl build/flow
 
 # every bench at every corner, recorded under runs/
 corners:
