@@ -32,6 +32,10 @@ dacs:
 flow:
 	tclsh tools/flow.tcl build/flow
 
+# gate netlist of the routed control logic for SPICE, after make flow
+gates:
+	tclsh tools/gates.tcl build/flow/results/sky130hd/shiquad_ctrl/base/6_final.v cells/shiquad_ctrl_gates.spice
+
 # every bench at every corner, recorded under runs/
 corners:
 	mkdir -p runs
