@@ -6,12 +6,12 @@ SIM := signoff sim signoff/shiquad.toml
 
 .PHONY: all system test unit signoff corners review crossings layout plot dacs ota-drawn flow gates clean
 
-# whole-circuit transient at the typical corner
+# whole-circuit transient at the typical corner, codes loaded by the routed logic
 all: system
 
 system:
 	$(SIM) system --corner tt
-	@grep -h -E "^(bp|lp|hp|bs|ap) gain" build/signoff/shiquad.sim.system/spec/system/tt/run.log
+	@grep -h -E "^(bp|lp|hp|bs|ap) |^codes at" build/signoff/shiquad.sim.system/spec/system/tt/run.log
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
