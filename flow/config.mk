@@ -8,7 +8,7 @@ export DESIGN_NAME = shiquad_ctrl
 export DESIGN_NICKNAME = shiquad_ctrl
 export PLATFORM = sky130hd
 
-# two cores, since four workers share the machine
+# two threads, so that benches run side by side share the machine
 export NUM_CORES = 2
 
 export SYNTH_HDL_FRONTEND = slang
