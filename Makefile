@@ -4,14 +4,14 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings settle layout plot dacs ota-drawn model clean
+.PHONY: all system test unit signoff corners review crossings settle layout plot dacs ota-drawn model flow gates clean
 
-# whole-circuit transient at the typical corner
+# whole-circuit transient at the typical corner, codes loaded by the routed logic
 all: system
 
 system:
 	$(SIM) system --corner tt
-	@grep -h -E "^(bp|lp|hp|bs|ap) gain" build/signoff/shiquad.sim.system/spec/system/tt/run.log
+	@grep -h -E "^(bp|lp|hp|bs|ap) |^codes at" build/signoff/shiquad.sim.system/spec/system/tt/run.log
 
 # unit tests, then the whole sign-off on every configuration
 test: unit signoff
@@ -32,6 +32,14 @@ model:
 # code DAC netlists from their generator
 dacs:
 	tclsh tools/gen_dacs.tcl
+
+# control logic through the OpenROAD flow, timed at its slow and fast corners
+flow:
+	tclsh tools/flow.tcl build/flow
+
+# gate netlist of the routed control logic for SPICE, after make flow
+gates:
+	tclsh tools/gates.tcl build/flow/results/sky130hd/shiquad_ctrl/base/6_final.v cells/shiquad_ctrl_gates.spice
 
 # every bench at every corner, recorded under runs/
 corners:
