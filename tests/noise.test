@@ -139,4 +139,36 @@ test noise-nan "a nan value fails" -body {
     measure::noise_blocks "onoise_total = nan\n"
 } -returnCodes error -match glob -result "*not a finite number*"
 
+# devices of an extracted loop
+test noise-extracted-roles "extracted devices get their OTA and role from their nets" -body {
+    set roles [measure::extracted_roles [case extracted_loop.spice] loop_core xdut.xcore]
+    lmap device {x0 x2 x3 x4 x5 x6 x7 x8 x9 x10} {dict get $roles xdut.xcore.$device}
+} -result {{xdut.xcore outside} {xdut.xcore.xota1 pair} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 nmos_mirror} {xdut.xcore.xota1 nmos_mirror} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 pmos_mirror} {xdut.xcore.xota2 pair} {xdut.xcore outside}}
+
+test noise-extracted-caps "capacitors and other cells are left out" -body {
+    set roles [measure::extracted_roles ".subckt other a b\nX1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n[case extracted_loop.spice]" loop_core xdut.xcore]
+    list [dict exists $roles xdut.xcore.x1] [dict size $roles]
+} -result {0 10}
+
+test noise-extracted-report "an extracted device's noise goes to its OTA and role" -body {
+    set roles [measure::extracted_roles [case extracted_loop.spice] loop_core xdut.xcore]
+    set text "onoise_total = 5e-06
+onoise_total.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8_lvt = 4e-06
+onoise_total.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8_lvt.id = 4e-06
+onoise_total.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8_lvt.1overf = 0
+onoise_total.m.xdut.xcore.x8.msky130_fd_pr__pfet_01v8_lvt = 3e-06
+onoise_total.m.xdut.xcore.x8.msky130_fd_pr__pfet_01v8_lvt.id = 0
+onoise_total.m.xdut.xcore.x8.msky130_fd_pr__pfet_01v8_lvt.1overf = 3e-06"
+    set figures [dict create]
+    foreach line [noise_report::figures $text $roles] {
+        lassign $line name - value
+        dict set figures $name $value
+    }
+    lmap name {noise_block_ota1_uvrms noise_role_pair_uvrms noise_role_pmos_mirror_flicker_uvrms noise_role_outside_uvrms} {dict get $figures $name}
+} -result {5.000 4.000 3.000 0.000}
+
+test noise-extracted-unknown "an extracted OTA device of an unknown type fails" -body {
+    measure::extracted_roles ".subckt loop_core a vss\nX1 xota1_a vss sky130_fd_pr__res_generic_m1 w=1 l=1\n.ends" loop_core xdut.xcore
+} -returnCodes error -match glob -result {*no noise role*}
+
 cleanupTests

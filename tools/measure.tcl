@@ -223,8 +223,106 @@ proc measure::noise_role {block device} {
     error "no noise role for $device in $block"
 }
 
-# read the integrated noise of every device, with its thermal and flicker parts, in V
-proc measure::noise_devices {text} {
+# map the kit devices of an extracted cell to their OTA and role by the nets they touch,
+# as instance path -> {block role}, since extraction renumbers the devices
+proc measure::extracted_roles {text cell instance {supplies {vdd vss}}} {
+    set lines {}
+    foreach line [split [string tolower $text] \n] {
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    # collect the kit devices of the cell with their nets
+    set devices {}
+    set inside 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
+            continue
+        }
+        if {!$inside || ![string match x* [lindex $words 0]]} continue
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        if {$model eq "" || [string match *cap_mim* $model]} continue
+        set nets [lrange $words 1 [expr {[lsearch -exact $words $model] - 1}]]
+        set ota ""
+        foreach net $nets {
+            if {[regexp {^(xota\d+)_} $net -> ota]} break
+        }
+        lappend devices [list $instance.[lindex $words 0] $model $nets $ota]
+    }
+
+    # give a device without an inner OTA net the one OTA that its other nets reach,
+    # twice, since a degeneration resistor reaches its OTA through the source node only
+    for {set round 0} {$round < 2} {incr round} {
+        set reach [dict create]
+        foreach device $devices {
+            lassign $device - - nets ota
+            if {$ota eq ""} continue
+            foreach net $nets {
+                if {$net ni $supplies && (![dict exists $reach $net] || $ota ni [dict get $reach $net])} {
+                    dict lappend reach $net $ota
+                }
+            }
+        }
+        set devices [lmap device $devices {
+            lassign $device path model nets ota
+            if {$ota eq ""} {
+                set found {}
+                foreach net $nets {
+                    if {[dict exists $reach $net]} {
+                        foreach candidate [dict get $reach $net] {
+                            if {$candidate ni $found} {
+                                lappend found $candidate
+                            }
+                        }
+                    }
+                }
+                if {[llength $found] == 1} {
+                    set ota [lindex $found 0]
+                }
+            }
+            list $path $model $nets $ota
+        }]
+    }
+
+    # name each device's role by its type and connection
+    set roles [dict create]
+    foreach device $devices {
+        lassign $device path model nets ota
+        if {$ota eq ""} {
+            dict set roles $path [list $instance outside]
+            continue
+        }
+        lassign $nets drain gate source
+        switch -glob -- $model {
+            *nfet_01v8_lvt {
+                set role [expr {$source eq "${ota}_tail" ? "pair" : "nmos_mirror"}]
+            }
+            *res_high_po* {
+                set role nmos_mirror
+            }
+            *nfet_01v8 {
+                set role tail_bias
+            }
+            *pfet_01v8_lvt {
+                set role [expr {$drain eq $gate && $gate eq "${ota}_vbp" ? "tail_bias" : "pmos_mirror"}]
+            }
+            default {
+                error "no noise role for $model in $path"
+            }
+        }
+        dict set roles $path [list $instance.$ota $role]
+    }
+    return $roles
+}
+
+# read the integrated noise of every device, with its thermal and flicker parts, in V;
+# roles from extracted_roles name the devices of an extracted cell
+proc measure::noise_devices {text {extracted {}}} {
     set total ""
     set values [dict create]
     foreach line [split $text \n] {
@@ -273,8 +371,21 @@ proc measure::noise_devices {text} {
         if {![regexp {^[._][a-z]+\.(.+)$} $name -> path]} {
             set path [string range $name 1 end]
         }
-        lassign [noise_owner $path] block device
-        lappend devices [list $block $device [noise_role $block $device] $value [expr {sqrt($thermal)}] [expr {sqrt($flicker)}]]
+        set owner ""
+        set segments [split $path .]
+        for {set last 0} {$last < [llength $segments] - 1} {incr last} {
+            set prefix [join [lrange $segments 0 $last] .]
+            if {[dict exists $extracted $prefix]} {
+                lassign [dict get $extracted $prefix] block role
+                set owner [list $block [lindex $segments $last] $role]
+                break
+            }
+        }
+        if {$owner eq ""} {
+            lassign [noise_owner $path] block device
+            set owner [list $block $device [noise_role $block $device]]
+        }
+        lappend devices [list {*}$owner $value [expr {sqrt($thermal)}] [expr {sqrt($flicker)}]]
         set sum [expr {$sum + $value * $value}]
     }
 
@@ -306,7 +417,7 @@ proc measure::noise_groups {devices field} {
 }
 
 # group integrated output noise by block, largest first, as {block uVrms} pairs
-proc measure::noise_blocks {text} {
-    lassign [noise_devices $text] total devices
+proc measure::noise_blocks {text {extracted {}}} {
+    lassign [noise_devices $text $extracted] total devices
     lmap row [noise_groups $devices 0] {lrange $row 0 1}
 }

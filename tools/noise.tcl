@@ -9,8 +9,9 @@ try {
     set result [filter::worse_of_codes noise benches/noise.sp $header vn_uvrms]
     dict with result {}
 
-    # split the worse run by block and role
-    set report [noise_report::figures [lindex [dict get $runs $worse] 1]]
+    # split the worse run by block and role, naming the extracted loop's devices by their nets
+    set extracted [measure::extracted_roles [filter::slurp $env(SIGNOFF_NETLIST)] loop_core xdut.xfilter.xcore]
+    set report [noise_report::figures [lindex [dict get $runs $worse] 1] $extracted]
 } on error message {
     puts stderr "noise: $message"
     exit 1

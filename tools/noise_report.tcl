@@ -8,8 +8,8 @@ proc noise_report::line {name value} {
 }
 
 # list total, thermal and flicker noise per block and per OTA role as figure lines, in uVrms
-proc noise_report::figures {text} {
-    lassign [measure::noise_devices $text] total devices
+proc noise_report::figures {text {extracted {}}} {
+    lassign [measure::noise_devices $text $extracted] total devices
     set lines {}
 
     # group by block
