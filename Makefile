@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings layout plot dacs ota-drawn clean
+.PHONY: all system test unit signoff logic corners review crossings layout plot dacs ota-drawn clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -23,6 +23,10 @@ signoff:
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# control-logic bench and reset test in Icarus, logs under build/logic
+logic:
+	tclsh tools/logic.tcl build/logic
 
 # code DAC netlists from their generator
 dacs:

@@ -310,3 +310,23 @@ proc measure::noise_blocks {text} {
     lassign [noise_devices $text] total devices
     lmap row [noise_groups $devices 0] {lrange $row 0 1}
 }
+
+# read a count "name = N" from a bench log, the largest where it is printed more than once
+proc measure::count {text name} {
+    set worst ""
+    foreach line [split $text \n] {
+        if {![regexp "^\\s*[string map {. \\\\.} $name]\\s*=(.*)$" $line -> word]} continue
+        set word [string trim $word]
+        if {![string is digit -strict $word]} {
+            error "garbled count $name: '$line'"
+        }
+        set value [scan $word %d]
+        if {$worst eq "" || $value > $worst} {
+            set worst $value
+        }
+    }
+    if {$worst eq ""} {
+        error "no count $name in the log"
+    }
+    return $worst
+}
