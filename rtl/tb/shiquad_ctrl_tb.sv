@@ -4,7 +4,7 @@
 module shiquad_ctrl_tb;
 
     localparam int PERIOD = 10;
-    localparam int RANDOM_LOADS = 2000;
+    localparam int RANDOM_STEPS = 2000;
     localparam logic [6:0] F0_RESET = 7'd31;
     localparam logic [4:0] Q_RESET = 5'd7;
     localparam logic [2:0] MODE_RESET = 3'd1;
@@ -165,7 +165,7 @@ module shiquad_ctrl_tb;
         $display("shiquad_ctrl_tb: asynchronous resets");
 
         // random loads, holds and resets from a fixed seed
-        for (int i = 0; i < RANDOM_LOADS; i++) begin
+        for (int i = 0; i < RANDOM_STEPS; i++) begin
             case ($unsigned($random(seed)) % 16)
                 0: reset_pulse(1 + $unsigned($random(seed)) % (PERIOD - 2), 1 + $unsigned($random(seed)) % 3);
                 1, 2, 3, 4: hold(1 + $unsigned($random(seed)) % 3);
