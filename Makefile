@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff logic corners review crossings layout plot dacs ota-drawn clean
+.PHONY: all system test unit signoff logic corners review crossings layout plot plots dacs ota-drawn clean
 
 # whole-circuit transient at the typical corner
 all: system
@@ -66,6 +66,10 @@ PYTHON_EXE ?= python3
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/loop_core.gds doc/loop_core.png
+
+# datasheet plots under doc/ from simulations at tt, ss_cold and ff_hot (needs gnuplot)
+plots: plot
+	tclsh tools/plots.tcl
 
 # the OTA's phase from its extracted layout, against the schematic
 ota-drawn: layout
