@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff corners review crossings settle layout plot dacs ota-drawn model flow gates clean
+.PHONY: all system test unit signoff logic corners review crossings settle layout plot plots dacs ota-drawn model flow gates clean
 
 # whole-circuit transient at the typical corner, codes loaded by the routed logic
 all: system
@@ -28,6 +28,10 @@ signoff:
 model:
 	mkdir -p build/model
 	openvaf model/shiquad.va -o build/model/shiquad.osdi
+
+# control-logic bench and reset test in Icarus, logs under build/logic
+logic:
+	tclsh tools/logic.tcl build/logic
 
 # code DAC netlists from their generator
 dacs:
@@ -86,6 +90,10 @@ PYTHON_EXE ?= python3
 
 plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/loop_core.gds doc/loop_core.png
+
+# datasheet plots under doc/ from simulations at tt, ss_cold and ff_hot (needs gnuplot)
+plots: plot
+	tclsh tools/plots.tcl
 
 # the OTA's phase from its extracted layout, against the schematic
 ota-drawn: layout
