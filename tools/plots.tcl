@@ -161,8 +161,9 @@ proc plots::modes_rows {path} {
     return $rows
 }
 
-# noise: total density and the largest blocks, in nV/rtHz, with the blocks' integrated noise
-proc plots::noise_rows {path count} {
+# noise: total density and the largest blocks, in nV/rtHz, with the blocks' integrated noise;
+# roles from measure::extracted_roles name the extracted loop's devices by OTA
+proc plots::noise_rows {path count {extracted {}}} {
     set table [table $path]
     set frequency [dict get $table frequency]
     set total [dict get $table onoise_spectrum]
@@ -175,16 +176,7 @@ proc plots::noise_rows {path count} {
         foreach name $names {
             lappend lines "onoise_total[string range $name 6 end] = [lindex [dict get $table $name] $i]"
         }
-        lassign [measure::noise_devices [join $lines \n]] - devices
-
-        # The extracted loop's devices lose their OTA names and sit under the filter, so give them a block of their own.
-        set devices [lmap device $devices {
-            lassign $device block name
-            if {$name eq "xcore"} {
-                lset device 0 $block.xcore
-            }
-            set device
-        }]
+        lassign [measure::noise_devices [join $lines \n] $extracted] - devices
         foreach row [measure::noise_groups $devices 0] {
             dict set densities [lindex $row 0] $i [expr {[lindex $row 1] * 1e3}]
         }
@@ -251,7 +243,9 @@ proc plots::terminal {name} {
 proc plots::block_label {block} {
     set name [measure::block_name $block]
     set labels {
-        core "loop core, OTA1 to OTA3"
+        ota1 "OTA1"
+        ota2 "OTA2"
+        ota3 "OTA3"
         ota4 "OTA4, I-V converter"
         ota5 "OTA5"
         bench "bench resistors"
@@ -304,8 +298,10 @@ proc plots::main {} {
     set run [simulate tools/plots.toml plot_noise tt]
     keep $run noise.dat noise_tt.wrdata
     keep $run command.log noise_tt.log
+    keep $run cells.spice noise_tt_cells.spice
     set vn [measure::figure [filter::slurp $folder/noise_tt.log] vn_uvrms]
-    lassign [noise_rows $folder/noise_tt.wrdata 3] largest rows
+    set extracted [measure::extracted_roles [filter::slurp $folder/noise_tt_cells.spice] loop_core xdut.xfilter.xcore]
+    lassign [noise_rows $folder/noise_tt.wrdata 3 $extracted] largest rows
     write_rows $folder/noise_tt.dat "f total_nv [lmap pair $largest {lindex $pair 0}]" $rows
     set titles [list "\"total ([format %.0f $vn] uVrms)\""]
     foreach pair $largest {
