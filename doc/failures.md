@@ -100,3 +100,35 @@ The extracted OTA has 17 to 23 fF on da, db and nd, 21 fF on the tail and 51 fF 
 
 ## Resampled grid off the tone period
 linearize takes its step from the transient's own step only while that circuit is loaded. On a raw file loaded afresh it divides the span by the number of rows, which gave 4.967 ns for 5 ns. The 100-point window of the settle bench then missed the 500 ns tone period by 0.65%, and the tone level rippled by 0.7% at twice the tone. The bench linearizes in the same session as its transient and fails when the step does not fit the period.
+
+## OTA attempt 3: input pair at W/L 16
+At ff_hot the pair gives 59% of the OTA's input noise power at 1 MHz, the NMOS mirrors with their resistors 22% and the PMOS mirror units 19% (`.noise` of the `ota` bench, split by device). The pair was made W 22.6 / L 1.41, which keeps its gate area and doubles W/L, so gm per uA rises by 15%. On the `ota` bench a W/L 12 pair (W 20 / L 1.67) gave 28.0 nV/rtHz at ff_hot and a W/L 20 pair 26.3. The W/L 16 pair meets the noise limit and leaves LP THD as it was, but the loop's gm rises with it. At ff_hot the trim search then runs out of codes, because code 0 already gives 1.00 MHz at 27 C and 1.8 V, and `trim` ends without a code. The attempt was not adopted. Closing the noise this way needs the f0 DAC law or C1 and C2 to follow the higher gm.
+
+| Bench, schematic | Corner | Today | Attempt 3 |
+|---|---|---|---|
+| `ota` vn_nv (nV/rtHz) | ff_hot | 30.4 | 26.7 |
+| `ota` vn_nv | ff_hot_lowv | 30.7 | 27.0 |
+| `ota` vn_nv | tt | 25.8 | 22.7 |
+| `ota` gm_us | ff_hot | 127 | 147 |
+| `ota` phase_deg | ff_hot | 1.10 | 1.10 |
+| `ota` rout1_mohm | ss_lowrc | 1.38 | 1.37 |
+| `ota` hd3_dbc | ss_cold | -36.5 | -33.8 |
+| `thd` thd_dbc | ss_cold | -39.96 | -40.13 |
+| `trim` code | ff_hot | 5 | none, code 0 at 1.00 MHz |
+
+## OTA attempt 4: lower cascode bias and lead capacitors
+At ss with low R and C the NMOS side of out1 gives 1.71 MOhm and the PMOS side 6.95 MOhm, because the PMOS mirror units sit at the edge of triode. XMBP was lengthened from L 4 to L 6.5, which lowers vbp and gives the units 0.09 V (ss_lowrc) to 0.11 V (ff_hot) more Vds. L 5 gave too little resistance (1.46 MOhm). XMCA then sits 40 mV inside triode at ff_hot, and L 7 pushed it far enough to raise the phase lag. To bring the drawn OTA's phase under budget, two NMOS capacitors (nfet_01v8, W 7 / L 2.5, drain and source at vss) load the diode-side cascode sources sa and sb. A capacitance there delays the diode's feedback current, so the mirror gate voltage leads and cancels much of the lag at da and db. On the `ota` bench, 20 fF on da raises the lag at 1.3 MHz by 0.13 deg at ff_hot, and 20 fF on sa lowers it by 0.04 deg.
+
+The resistance and the phase improved, but the noise at ff_hot rose by 0.5 nV/rtHz, because the units out of triode have more gm, and the LP offset spread grew. Note that every device added to the OTA moves the mismatch draws of all later devices, so the 30 samples of a variant with the capacitors are not the samples of today's OTA. Attempt 5 has the same devices and draws, and against it the spread at tt grew from sigma 4.22 mV to 4.67 mV (worst of 30 from 16.12 to 16.58 mV). The extracted loop gives 19.1 mV today against 20, so the attempt was not adopted.
+
+| Bench, schematic | Corner | Today | Attempt 4 |
+|---|---|---|---|
+| `ota` rout1_mohm | ss_lowrc | 1.38 | 1.53 |
+| `ota` rout1_mohm | ss_cold | 1.54 | 1.73 |
+| `ota` phase_deg | ff_hot | 1.10 | 0.87 |
+| `ota` vn_nv | ff_hot | 30.4 | 30.9 |
+| `ota` vn_nv | tt | 25.8 | 26.2 |
+| `ota` gm_rising_steps_bad | all five | 0 | 0 |
+| `noise` vn_uvrms | ff_hot | 124.2 | 125.3 |
+| `thd` thd_dbc | ss_cold | -39.96 | -40.23 |
+| `offset` lp_offset_mv, worst of 30 (sigma) | tt | 10.89 (3.04) | 16.58 (4.67) |
