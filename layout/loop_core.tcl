@@ -164,6 +164,11 @@ mos xm2a nfet_01v8_lvt 8 2 1 tail db inn
 mos xm2b nfet_01v8_lvt 8 2 1 tail db inn
 mos xm1b nfet_01v8_lvt 8 2 1 tail da inp
 
+# Lead capacitors on the diode-side cascode sources
+set cursor [expr {$cursor + 0.7}]
+mos xcsa nfet_01v8 6 2.5 1 vss vss sa
+mos xcsb nfet_01v8 6 2.5 1 vss vss sb
+
 # Close the substrate ring and tie it to vss
 set nmos_right [expr {$cursor + 0.7}]
 ring 0 $ring_bottom $nmos_right $ring_top psubdiff psubdiffcont

@@ -57,8 +57,8 @@ test noise-roles-known "each OTA device goes to its role" -body {
 } -result {48.990 10.000 12.000 5.000 2.000 0.224}
 
 test noise-roles-names "devices of the ota cell get the right roles" -body {
-    lmap device {xm1 xm2 xmn0 xrn2a xmpa xmca xmc1 xmp2b xmt xmib xmbs xmbp} {measure::noise_role xdut.xcore.xota2 $device}
-} -result {pair pair nmos_mirror nmos_mirror pmos_mirror pmos_mirror pmos_mirror pmos_mirror tail_bias tail_bias tail_bias tail_bias}
+    lmap device {xm1 xm2 xmn0 xrn2a xmpa xmca xmc1 xmp2b xcsa xcsb xmt xmib xmbs xmbp} {measure::noise_role xdut.xcore.xota2 $device}
+} -result {pair pair nmos_mirror nmos_mirror pmos_mirror pmos_mirror pmos_mirror pmos_mirror pmos_mirror pmos_mirror tail_bias tail_bias tail_bias tail_bias}
 
 test noise-roles-outside "a device outside the OTAs has no OTA role" -body {
     measure::noise_role xdut.xbias xm1

@@ -216,6 +216,7 @@ proc measure::noise_role {block device} {
         {^xm[12]$} { return pair }
         {^x(mn|rn)} { return nmos_mirror }
         {^xm[pc]} { return pmos_mirror }
+        {^xcs[ab]$} { return pmos_mirror }
         {^xm(t|ib|bs|bp)$} { return tail_bias }
     }
 

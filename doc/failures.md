@@ -96,7 +96,7 @@ pfet_01v8 at W 0.42 / L 20 falls in a model bin with negative Pclm at ss. Two L 
 `loop` read OTA1's tail current by a device probe, which the extracted loop_core does not have, so every run gave no value. The bench checks the bias by the supply current.
 
 ## Estimated wire loads
-The extracted OTA has 17 to 23 fF on da, db and nd, 21 fF on the tail and 51 fF on vbp, against 2 to 3 fF estimated, which raises its excess phase from 1.10 to 1.51 deg at ff_hot (`make ota-drawn`).
+The extracted OTA has 17 to 23 fF on da, db and nd, 21 fF on the tail and 51 fF on vbp, against 2 to 3 fF estimated, which raises its excess phase from 1.10 to 1.51 deg at ff_hot (`make ota-drawn`). OTA attempt 5 brings it back under budget.
 
 ## Resampled grid off the tone period
 linearize takes its step from the transient's own step only while that circuit is loaded. On a raw file loaded afresh it divides the span by the number of rows, which gave 4.967 ns for 5 ns. The 100-point window of the settle bench then missed the 500 ns tone period by 0.65%, and the tone level rippled by 0.7% at twice the tone. The bench linearizes in the same session as its transient and fails when the step does not fit the period.
@@ -132,3 +132,27 @@ The resistance and the phase improved, but the noise at ff_hot rose by 0.5 nV/rt
 | `noise` vn_uvrms | ff_hot | 124.2 | 125.3 |
 | `thd` thd_dbc | ss_cold | -39.96 | -40.23 |
 | `offset` lp_offset_mv, worst of 30 (sigma) | tt | 10.89 (3.04) | 16.58 (4.67) |
+
+## OTA attempt 5: lead capacitors alone (adopted)
+The lead capacitors of attempt 4 were kept without the bias change, so the DC operating point, the noise and the out1 resistance are those of today's OTA. They are nfet_01v8 devices of W 6 / L 2.5 (about 120 fF in inversion), drawn in the NMOS row of the OTA cell. With 20 fF of proxy wiring on da, db and nd, W 5 left 1.09 deg at ff_hot and W 8 raised the gm by a third near 70 MHz. None of the rows met today was missed. The LP offset figures come from new mismatch draws (see attempt 4). Their spread stayed where it was, so the ss_cold figure is still over 20 mV.
+
+| Bench | Loop | Corner | Before | Attempt 5 |
+|---|---|---|---|---|
+| `ota` phase_deg | schematic | ff_hot | 1.10 | 0.67 |
+| `ota` phase_deg | schematic | ff_hot_lowv | 1.12 | 0.69 |
+| `ota_phase` (`make ota-drawn`) | extracted | tt | 1.38 | 0.98 |
+| `ota_phase` | extracted | ff_hot | 1.51 | 1.10 |
+| `ota_phase`, out2 parked | extracted | ff_hot | 1.65 | 1.24 |
+| `bs` notch_db | extracted | ff_hot | 28.1 | 31.4 |
+| `bs` notch_db, worst of 30 samples | extracted | tt | 29.5 | 33.8 |
+| `bp` q | extracted | ff_hot | 1.031 | 1.021 |
+| `stab` pm_deg | extracted | ff_hot | 75.6 | 81.3 |
+| `noise` vn_uvrms | extracted | ff_hot | 121.3 | 120.7 |
+| `thd` thd_dbc | extracted | ss_cold | -39.52 | -39.53 |
+| `offset` lp_offset_mv, worst of 30 (sigma) | extracted | tt | 19.09 (4.7) | 18.99 (4.28) |
+| `offset` lp_offset_mv, worst of 30 (sigma) | extracted | ss_cold | 20.63 (5.2) | 20.71 (4.69) |
+| `idd` idd_ua | extracted | tt | 312 | 312.3 |
+| `startup` bias_settle (us) | extracted | ss_cold | 5.66 | 5.66 |
+| `tune` f0_nonmono, q_nonmono | schematic | ff_hot, ff_hot_lowv | 0, 0 | 0, 0 |
+
+The `ota` bench gave the same gm, out1 resistance, noise, tail margin and gm sweep as before at tt, ss_cold, ff_hot, ss_lowrc and ff_hot_lowv. `signoff run signoff/loop_core.toml` passes with DRC, LVS (105 devices) and loop_q 1.011.

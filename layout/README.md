@@ -15,6 +15,7 @@ In the top cell, the loop nets run on vertical metal 4 columns between the OTAs 
 | Input pair XM1, XM2 | one ABBA quad, one finger of W 8 um each |
 | PMOS mirror units | D P2A PB PA P1 P3 P2B D, so each pair of units shares one centroid |
 | NMOS mirror units | D N2A N0 N1 N2B D |
+| Lead capacitors XCSA, XCSB | beside the input pair in the NMOS row, gates on the sa and sb tracks |
 | Dummies | every terminal tied to its rail (vdd or vss) |
 | C1, C2 | 24 active units in four columns (C1 C2 C2 C1) of six, inside a ring of 24 dummy units |
 
@@ -26,8 +27,8 @@ Run `make layout` to write `build/layout/loop_core.gds`, and `make plot` to redr
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | DRC | LVS |
 |---|---|---|---|---|---|
-| ota | 120.1 x 31.8 | 3823 | 320 | clean | 25 devices, 7 ports |
-| loop_core | 332.9 x 249.0 | 82901 | 3182 | clean | 99 devices, 12 ports |
+| ota | 128.6 x 31.8 | 4093 | 338 | clean | 27 devices, 7 ports |
+| loop_core | 341.4 x 249.0 | 85007 | 3236 | clean | 105 devices, 12 ports |
 
 Note that Magic extracts about 73 fF from the top to the bottom plate of every MIM unit beside the device itself, so most of the wiring figure of `loop_core` sits on v1, v2 and vss.
 
