@@ -134,7 +134,7 @@ The resistance and the phase improved, but the noise at ff_hot rose by 0.5 nV/rt
 | `offset` lp_offset_mv, worst of 30 (sigma) | tt | 10.89 (3.04) | 16.58 (4.67) |
 
 ## OTA attempt 5: lead capacitors alone (adopted)
-The lead capacitors of attempt 4 were kept without the bias change, so the DC operating point, the noise and the out1 resistance are those of today's OTA. They are nfet_01v8 devices of W 6 / L 2.5 (about 120 fF in inversion), drawn in the NMOS row of the OTA cell. With 20 fF of proxy wiring on da, db and nd, W 5 left 1.09 deg at ff_hot and W 8 raised the gm by a third near 70 MHz. None of the rows met today was missed. The LP offset figures come from new mismatch draws (see attempt 4). Their spread stayed where it was, so the ss_cold figure is still over 20 mV.
+The lead capacitors of attempt 4 were kept without the bias change, so the DC operating point, the noise and the out1 resistance are those of today's OTA. They are nfet_01v8 devices of W 6 / L 2.5 (about 120 fF in inversion), drawn in the NMOS row of the OTA cell. With 20 fF of proxy wiring on da, db and nd, W 5 left 1.09 deg at ff_hot and W 8 raised the gm by a third near 70 MHz. None of the rows met today was missed. The LP offset figures come from new mismatch draws (see attempt 4). Their spread stayed where it was, so the ss_cold figure is still over 20 mV. Note that a second draw of 30 samples (`--seed 2`) takes the worst sample at tt over 20 mV with either OTA.
 
 | Bench | Loop | Corner | Before | Attempt 5 |
 |---|---|---|---|---|
@@ -151,8 +151,12 @@ The lead capacitors of attempt 4 were kept without the bias change, so the DC op
 | `thd` thd_dbc | extracted | ss_cold | -39.52 | -39.53 |
 | `offset` lp_offset_mv, worst of 30 (sigma) | extracted | tt | 19.09 (4.7) | 18.99 (4.28) |
 | `offset` lp_offset_mv, worst of 30 (sigma) | extracted | ss_cold | 20.63 (5.2) | 20.71 (4.69) |
+| `offset` lp_offset_mv, worst of 30 (sigma), `--seed 2` | extracted | tt | 21.45 (5.47) | 21.32 (4.95) |
 | `idd` idd_ua | extracted | tt | 312 | 312.3 |
 | `startup` bias_settle (us) | extracted | ss_cold | 5.66 | 5.66 |
 | `tune` f0_nonmono, q_nonmono | schematic | ff_hot, ff_hot_lowv | 0, 0 | 0, 0 |
+| `trim` f0_mhz | extracted | ss_cold | 0.971 | 0.977 |
+| `modes` modes_ok | extracted | tt, ss_cold, ff_hot | 5 | 5 |
+| `system` modes_ok | extracted | tt | 5 | 5 |
 
 The `ota` bench gave the same gm, out1 resistance, noise, tail margin and gm sweep as before at tt, ss_cold, ff_hot, ss_lowrc and ff_hot_lowv. `signoff run signoff/loop_core.toml` passes with DRC, LVS (105 devices) and loop_q 1.011.
