@@ -142,13 +142,13 @@ test noise-nan "a nan value fails" -body {
 # devices of an extracted loop
 test noise-extracted-roles "extracted devices get their OTA and role from their nets" -body {
     set roles [measure::extracted_roles [case extracted_loop.spice] loop_core xdut.xcore]
-    lmap device {x0 x2 x3 x4 x5 x6 x7 x8 x9 x10} {dict get $roles xdut.xcore.$device}
-} -result {{xdut.xcore outside} {xdut.xcore.xota1 pair} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 nmos_mirror} {xdut.xcore.xota1 nmos_mirror} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 pmos_mirror} {xdut.xcore.xota2 pair} {xdut.xcore outside}}
+    lmap device {x0 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11} {dict get $roles xdut.xcore.$device}
+} -result {{xdut.xcore outside} {xdut.xcore.xota1 pair} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 nmos_mirror} {xdut.xcore.xota1 nmos_mirror} {xdut.xcore.xota1 tail_bias} {xdut.xcore.xota1 pmos_mirror} {xdut.xcore.xota2 pair} {xdut.xcore outside} {xdut.xcore.xota1 pmos_mirror}}
 
 test noise-extracted-caps "capacitors and other cells are left out" -body {
     set roles [measure::extracted_roles ".subckt other a b\nX1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n[case extracted_loop.spice]" loop_core xdut.xcore]
     list [dict exists $roles xdut.xcore.x1] [dict size $roles]
-} -result {0 10}
+} -result {0 11}
 
 test noise-extracted-report "an extracted device's noise goes to its OTA and role" -body {
     set roles [measure::extracted_roles [case extracted_loop.spice] loop_core xdut.xcore]

@@ -307,7 +307,7 @@ proc measure::extracted_roles {text cell instance {supplies {vdd vss}}} {
                 set role nmos_mirror
             }
             *nfet_01v8 {
-                set role tail_bias
+                set role [expr {[regexp "^${ota}_s\[ab\]\$" $gate] ? "pmos_mirror" : "tail_bias"}]
             }
             *pfet_01v8_lvt {
                 set role [expr {$drain eq $gate && $gate eq "${ota}_vbp" ? "tail_bias" : "pmos_mirror"}]

@@ -12,5 +12,6 @@ X7 xota1_vbp xota1_vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt
 X8 xota1_p1 xota1_da vdd vdd sky130_fd_pr__pfet_01v8_lvt ad=0.74 pd=5.7 as=0.74 ps=5.7 w=2.56 l=0.8
 X9 xota2_da v1 xota2_tail vss sky130_fd_pr__nfet_01v8_lvt ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=2
 X10 v2 v1 vss vss sky130_fd_pr__nfet_01v8 ad=0.93 pd=6.69 as=0.93 ps=6.69 w=1 l=1
+X11 vss xota1_sa vss vss sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=2.5
 Cw0 v1 vss 1f
 .ends
