@@ -160,3 +160,12 @@ The lead capacitors of attempt 4 were kept without the bias change, so the DC op
 | `system` modes_ok | extracted | tt | 5 | 5 |
 
 The `ota` bench gave the same gm, out1 resistance, noise, tail margin and gm sweep as before at tt, ss_cold, ff_hot, ss_lowrc and ff_hot_lowv. `signoff run signoff/loop_core.toml` passes with DRC, LVS (105 devices) and loop_q 1.011.
+
+## EKV fit over the whole current sweep
+Fitted over every OTA point from 0.5 to 16 uA, the EKV form missed gm by 2.1% at 4 uA and 5.7% at 16 uA (bench `model`, tt), so the model's f0 sat 2.2% to 2.6% below the transistors'. Above about 8 uA the tail leaves saturation and gm bends away from the EKV form. The fit now takes the points from 1.4 to 8 uA, where the f0 codes put the loop OTAs, and misses by 0.3% rms there. The model's f0 error fell to 0.53% at tt.
+
+## ngspice notes inside printed lines
+ngspice writes its notes (gmin stepping) to stderr. With both streams in one log, a note landed inside a printed DAC line and the model bench refused the line as garbled. Command benches now keep ngspice's stderr in a file of its own and still search it for errors.
+
+## Noise bench time-out
+With every bench of `signoff run` running side by side and other simulations on the machine, the noise bench (a trim search and two noise runs) did not finish within its 10 minutes at tt and ss_cold, so lp_noise had no value. It now has 20 minutes, as the trim and THD benches.
