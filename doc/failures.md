@@ -100,3 +100,9 @@ The extracted OTA has 17 to 23 fF on da, db and nd, 21 fF on the tail and 51 fF 
 
 ## Resampled grid off the tone period
 linearize takes its step from the transient's own step only while that circuit is loaded. On a raw file loaded afresh it divides the span by the number of rows, which gave 4.967 ns for 5 ns. The 100-point window of the settle bench then missed the 500 ns tone period by 0.65%, and the tone level rippled by 0.7% at twice the tone. The bench linearizes in the same session as its transient and fails when the step does not fit the period.
+
+## DAC error at the crossings, cause
+The f0 DAC gave 2.11% at ff_highrc (`make crossings`, bench `dac`), and the Q DAC reached 2.20% at ss_cold over 30 mismatch samples. The error was almost the same at every code and in every copy, so it was a gain error. A scratch copy of the `dac` bench with an ammeter in each sink, run through `signoff sim` and not kept, put it in the NMOS sink. The sink's drain sat on the rail (1.17 V at ff_highrc, 0.57 V at ss_cold), while the input diode sat at its Vgs (0.60 to 0.68 V). That gave +1.86% at ff_highrc and -0.57% at ss_cold in the f0 DAC, and -1.05% at ss_cold in the Q DAC, whose rail sat at 0.48 V. The PMOS copies added at most 0.17%, and leakage at code 0 added 0.13%. Mismatch spread the worst error with a sigma of 0.2% (f0) and 0.3 to 0.5% (Q), which added 0.6 to 1.1 points over 30 samples. Note that the Q DAC already gave 18.9% less current at f0 code 127 at ff_hot_lowv, because its rail falls to 0.16 V there. No row covers that code.
+
+## DAC error at the crossings, attempt 1
+The input diode and the sink of both DACs were cascoded with nfet_01v8 W 8 / L 2 units. The cascode gates sit on the input pin, and the mirror gates one poly resistor drop below it (about 20 kOhm in the f0 DAC, 30 kOhm in the Q DAC), so the input and sink units work at the same Vds of 0.12 to 0.37 V. The errors of the `dac` bench became 0.28% (f0) at ff_highrc, 0.19% (Q) at ss_cold and under 0.3% at tt, ss_cold, ff_hot and ss_cold at 1.98 V. Over 30 samples the worst errors were 0.93% (f0) and 0.90% (Q) at ff_highrc, 1.00% and 1.40% at ss_cold, 1.08% and 1.10% at ss_cold with 1.98 V, and 0.78% and 0.88% at tt, all without a falling step. `startup` gave 4.78 us at ss_cold, `idd` 310 uA at tt, and `tune` had no wrong step at tt, ss_cold and ff_hot. It was not adopted, because the f0 error at ff_hot_lowv rose from 0.29% to 2.65% at code 127. The 0.4 V drop of the Q DAC's resistor at 14 uA lifted the ifq pin to 1.09 V, which left the f0 DAC's ifq copy too little headroom at 1.62 V.
