@@ -106,3 +106,6 @@ The f0 DAC gave 2.11% at ff_highrc (`make crossings`, bench `dac`), and the Q DA
 
 ## DAC error at the crossings, attempt 1
 The input diode and the sink of both DACs were cascoded with nfet_01v8 W 8 / L 2 units. The cascode gates sit on the input pin, and the mirror gates one poly resistor drop below it (about 20 kOhm in the f0 DAC, 30 kOhm in the Q DAC), so the input and sink units work at the same Vds of 0.12 to 0.37 V. The errors of the `dac` bench became 0.28% (f0) at ff_highrc, 0.19% (Q) at ss_cold and under 0.3% at tt, ss_cold, ff_hot and ss_cold at 1.98 V. Over 30 samples the worst errors were 0.93% (f0) and 0.90% (Q) at ff_highrc, 1.00% and 1.40% at ss_cold, 1.08% and 1.10% at ss_cold with 1.98 V, and 0.78% and 0.88% at tt, all without a falling step. `startup` gave 4.78 us at ss_cold, `idd` 310 uA at tt, and `tune` had no wrong step at tt, ss_cold and ff_hot. It was not adopted, because the f0 error at ff_hot_lowv rose from 0.29% to 2.65% at code 127. The 0.4 V drop of the Q DAC's resistor at 14 uA lifted the ifq pin to 1.09 V, which left the f0 DAC's ifq copy too little headroom at 1.62 V.
+
+## DAC error at the crossings, attempt 2
+The f0 DAC kept the input mirror of attempt 1. In the Q DAC the resistor was cut to about 8 kOhm (30 mV at f0 code 31) and the cascodes were made nfet_01v8_lvt, so the input units still see about 0.2 V of Vds while the ifq pin stays at 0.84 V at f0 code 127 at ff_hot_lowv (0.74 V before, 1.09 V in attempt 1). The worst errors of the `dac` bench are now 0.28% (f0 and Q, ff_highrc), 0.13% (f0, ff_hot_lowv) and under 0.22% at tt, ss_cold, ff_hot, ss_lowrc and ss_cold at 1.98 V. Over 30 samples the worst errors are 0.93% (f0) and 0.81% (Q) at ff_highrc, 1.01% and 1.21% at ss_cold, 1.08% and 0.98% at ss_cold with 1.98 V, and 0.78% and 0.79% at tt, with no falling step. `startup` gives 4.76 us at ss_cold, 3.89 us at tt and 3.09 us at ff_hot, `idd` gives 310 uA at tt, and `tune` has no wrong step at tt, ss_cold, ff_hot and ff_hot_lowv. This attempt was adopted. The Q current at f0 code 127 at ff_hot_lowv is still low (19.6% under the law, 18.9% before), because the Q rail's headroom is unchanged. The band-pass Q at that code rose from 1.053 to 1.058 (`tune` on crossings/crossings.toml).
