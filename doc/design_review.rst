@@ -152,8 +152,11 @@ extracted layout, and ``make crossings`` (runs/crossings.txt).
        ss with low R and C, ff with high R and C, and ff at 85 C and 1.62 V.
      - ``make crossings``: f0 and Q monotonic and bp_q met at all three added
        corners. The 1.21 deg phase at ff and 1.62 V is now 1.12 deg. Out1
-       resistance 1.38 MOhm at ss with low R and C, and f0 DAC error 2.11% at ff
-       with high R and C, are listed in signoff/pending.
+       resistance 1.38 MOhm at ss with low R and C is listed in signoff/pending.
+       The f0 DAC error of 2.11% at ff with high R and C came from the sink's
+       drain following the rail; cascoded input mirrors bring it to 0.28%
+       (``dac`` on crossings/crossings.toml, ff_highrc; 0.93% over 30 samples,
+       doc/failures.md, DAC attempt 2).
    * - 16
      - The master current moved 12.5% from 1.62 V to 1.98 V at ss_cold.
      - minor
