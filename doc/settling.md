@@ -39,12 +39,12 @@ The bench prints an `Error:` line, which voids the run in signoff, in these case
 
 | Step | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| f0_down, 31 to 8 | 4.00 us | 4.28 us | 3.44 us |
-| f0_back, 8 to 31 | 5.76 us | 6.24 us | 5.12 us |
-| f0_up, 31 to 54 | 7.15 us | 7.37 us | 6.35 us |
-| f0_up_back, 54 to 31 | 3.39 us | 4.05 us | 2.66 us |
+| f0_down, 31 to 8 | 4.16 us | 4.32 us | 3.50 us |
+| f0_back, 8 to 31 | 5.94 us | 6.27 us | 5.19 us |
+| f0_up, 31 to 54 | 7.20 us | 7.41 us | 6.56 us |
+| f0_up_back, 54 to 31 | 3.43 us | 4.18 us | 2.69 us |
 | mode_lp | 0.27 us | 0.27 us | 0.26 us |
 | mode_bp | 0.26 us | 0.27 us | 0.25 us |
-| Worst (`settle_us`) | 7.15 us | 7.37 us | 6.35 us |
+| Worst (`settle_us`) | 7.20 us | 7.41 us | 6.56 us |
 
-A mode step leaves the loop untouched, so it settles within the resolution of the method. An f0 step takes ten to thirty times as long, because it waits for the bias currents of the OTAs rather than for the filter's own response. The slowest steps are those that turn f0 bits on (8 to 31 and 31 to 54). The gates of the newly enabled DAC units, parked at vdd while their bit was off, are then connected to the DAC rail and must be pulled down through it. Note that the worst time (7.37 us at ss_cold) is longer than the 5.7 us that the bias needs after a supply ramp, so you should wait at least 8 us after a code change before you rely on the output.
+A mode step leaves the loop untouched, so it settles within the resolution of the method. An f0 step takes ten to thirty times as long, because it waits for the bias currents of the OTAs rather than for the filter's own response. The slowest steps are those that turn f0 bits on (8 to 31 and 31 to 54). The gates of the newly enabled DAC units, parked at vdd while their bit was off, are then connected to the DAC rail and must be pulled down through it. Note that the worst time (7.41 us at ss_cold) is longer than the time that the bias needs after a supply ramp, so you should wait at least 8 us after a code change before you rely on the output.
