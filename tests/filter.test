@@ -18,7 +18,7 @@ test code-order "code 64 and code 1 differ in their end bits" -body {
 
 # band-pass lines
 test band-lines "the echo carries the tag, the code and the three measures" -body {
-    lindex [split [filter::band_pass_lines tuneq 12] \n] end
-} -result {echo tuneq 12 $&pk $&fl $&fh}
+    lrange [split [filter::band_pass_lines tuneq 12] \n] end-1 end
+} -result {{echo tuneq 12 $&pk $&fl $&fh} {destroy all}}
 
 cleanupTests

@@ -106,7 +106,8 @@ proc filter::code_lines {pins bits high code} {
     return [join $lines \n]
 }
 
-# find the band-pass peak and its -3 dB points at vout, tagged with the code
+# find the band-pass peak and its -3 dB points at vout, tagged with the code, then free the sweep,
+# since a session of 128 sweeps otherwise holds about 3.6 GB
 proc filter::band_pass_lines {tag code {sweep "ac dec 100 20k 20meg"}} {
     return [join [list \
         $sweep \
@@ -115,7 +116,8 @@ proc filter::band_pass_lines {tag code {sweep "ac dec 100 20k 20meg"}} {
         "let th = pk/sqrt(2)" \
         "meas ac fl when vm(vout)=\$&th rise=1" \
         "meas ac fh when vm(vout)=\$&th fall=1" \
-        "echo $tag $code \$&pk \$&fl \$&fh"] \n]
+        "echo $tag $code \$&pk \$&fl \$&fh" \
+        "destroy all"] \n]
 }
 
 # search the f0 code nearest 1 MHz at 27 C and 1.8 V on the corner's process and passives
