@@ -178,3 +178,6 @@ The input diode and the sink of both DACs were cascoded with nfet_01v8 W 8 / L 2
 
 ## DAC error at the crossings, attempt 2
 The f0 DAC kept the input mirror of attempt 1. In the Q DAC the resistor was cut to about 8 kOhm (30 mV at f0 code 31) and the cascodes were made nfet_01v8_lvt, so the input units still see about 0.2 V of Vds while the ifq pin stays at 0.84 V at f0 code 127 at ff_hot_lowv (0.74 V before, 1.09 V in attempt 1). The worst errors of the `dac` bench are now 0.28% (f0 and Q, ff_highrc), 0.13% (f0, ff_hot_lowv) and under 0.22% at tt, ss_cold, ff_hot, ss_lowrc and ss_cold at 1.98 V. Over 30 samples the worst errors are 0.93% (f0) and 0.81% (Q) at ff_highrc, 1.01% and 1.21% at ss_cold, 1.08% and 0.98% at ss_cold with 1.98 V, and 0.78% and 0.79% at tt, with no falling step. `startup` gives 4.76 us at ss_cold, 3.89 us at tt and 3.09 us at ff_hot, `idd` gives 310 uA at tt, and `tune` has no wrong step at tt, ss_cold, ff_hot and ff_hot_lowv. This attempt was adopted. The Q current at f0 code 127 at ff_hot_lowv is still low (19.6% under the law, 18.9% before), because the Q rail's headroom is unchanged. The band-pass Q at that code rose from 1.053 to 1.058 (`tune` on crossings/crossings.toml).
+
+## Trim search out of memory
+A trim search runs 128 AC sweeps in one ngspice session, which held every sweep and grew to 3.6 GB. With the sign-off's benches running side by side and the plots on the same machine, the kernel killed one at tt, so bp_f0_trimmed had no value there. Each sweep is now destroyed once its peak and -3 dB points are printed, and the search peaks at 0.3 GB (bench `trim`, tt, code 29 as before).
