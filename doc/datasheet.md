@@ -266,7 +266,7 @@ Every binding row of the specification is met at every corner, and so are the mo
 |---|---|---|---|
 | OTA input noise at 1 MHz (ota_noise) | 30.4 nV/rtHz at ff_hot (schematic) | 27 | three attempts; a W/L 16 pair reaches 26.7 but leaves no trim code at ff_hot. The filter's output noise, which this budget serves, is met at every corner |
 | LP THD against the revised plan's target | -39.3 dBc at ss_cold | -40 dBc | three attempts, none adopted; the specification's -38 dBc is met |
-| LP offset in mismatch beyond tt | 20.7 mV at ss_cold, and 21.3 mV at tt with a second draw of 30 samples | 20 mV | the row holds at tt on the fixed seed only (19.0 mV); one attempt on the PMOS mirror area |
+| LP offset in mismatch beyond tt | 20.7 mV at ss_cold, and 21.3 mV at tt with a second draw of 30 samples (before the DAC change) | 20 mV | the row holds at tt on the fixed seed (14.8 mV worst of 30); one attempt on the PMOS mirror area |
 | out1 resistance at ss with low R and C | 1.38 MOhm (schematic) | 1.5 MOhm | one attempt (1.53 MOhm) widened the offset spread and was not adopted; the notch there is 33.8 dB |
 | Q DAC at f0 code 127 at ff, 85 C, 1.62 V | 19% below its law | none | Q at that code is 1.058; no attempt yet |
 
