@@ -13,35 +13,35 @@ proc case {name} {
 
 # routing and antenna counts
 test route-clean "the count after the last iteration is taken" -body {
-    flowreport::route_violations [case route_clean.log]
+    flowreport::route_violations [case route_clean.txt]
 } -result 0
 
 test route-dirty "a routing that ends with violations gives their count" -body {
-    flowreport::route_violations [case route_dirty.log]
+    flowreport::route_violations [case route_dirty.txt]
 } -result 3
 
 test antenna-clean "a clean antenna check gives zero" -body {
-    flowreport::antenna_violations [case route_clean.log]
+    flowreport::antenna_violations [case route_clean.txt]
 } -result 0
 
 test antenna-dirty "the last antenna check is taken" -body {
-    flowreport::antenna_violations [case route_dirty.log]
+    flowreport::antenna_violations [case route_dirty.txt]
 } -result 2
 
 test route-missing "a log cut before the first count fails" -body {
-    flowreport::route_violations [case route_cut.log]
+    flowreport::route_violations [case route_cut.txt]
 } -returnCodes error -result "no detailed-routing violation count found"
 
 test antenna-missing "a log with no antenna check fails" -body {
-    flowreport::antenna_violations [case route_cut.log]
+    flowreport::antenna_violations [case route_cut.txt]
 } -returnCodes error -result "no antenna violation count found"
 
 test route-garbled "a count that is not a number fails" -body {
-    flowreport::route_violations [case route_garbled.log]
+    flowreport::route_violations [case route_garbled.txt]
 } -returnCodes error -match glob -result "*not a count: 'many'"
 
 test antenna-garbled "an antenna count that is not a number fails" -body {
-    flowreport::antenna_violations [case route_garbled.log]
+    flowreport::antenna_violations [case route_garbled.txt]
 } -returnCodes error -match glob -result "*not a count: 'some'"
 
 test route-empty "an empty log fails" -body {
@@ -50,24 +50,24 @@ test route-empty "an empty log fails" -body {
 
 # slacks
 test slack-known "setup and hold are read from a timing log" -body {
-    set text [case timing_known.log]
+    set text [case timing_known.txt]
     list [format %.3f [flowreport::slack $text setup_slack_ns]] [format %.3f [flowreport::slack $text hold_slack_ns]]
 } -result {13.444 0.356}
 
 test slack-untimed "an infinite slack means no timed path and fails" -body {
-    flowreport::slack [case timing_untimed.log] setup_slack_ns
+    flowreport::slack [case timing_untimed.txt] setup_slack_ns
 } -returnCodes error -match glob -result "*no timed path*"
 
 test slack-garbled "a slack with a unit stuck on fails" -body {
-    flowreport::slack [case timing_garbled.log] setup_slack_ns
+    flowreport::slack [case timing_garbled.txt] setup_slack_ns
 } -returnCodes error -match glob -result "*not a finite number*"
 
 test slack-empty "an empty slack fails" -body {
-    flowreport::slack [case timing_garbled.log] hold_slack_ns
+    flowreport::slack [case timing_garbled.txt] hold_slack_ns
 } -returnCodes error -match glob -result "*not a finite number*"
 
 test slack-missing "a log without the slack fails" -body {
-    flowreport::slack [case route_clean.log] setup_slack_ns
+    flowreport::slack [case route_clean.txt] setup_slack_ns
 } -returnCodes error -result "no setup_slack_ns in the timing log"
 
 test slack-twice "a slack printed twice fails" -body {

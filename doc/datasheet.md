@@ -180,7 +180,7 @@ Every row of the specification and of the project is listed below with its figur
 | tune_f0_high_transistors | >= 2 MHz (stretch) | 1.872 | 1.505 | 2.335 | extracted loop |
 | tune_q_held_transistors | <= 10 % (stretch) | 0.815 | 1.057 | 0.807 | extracted loop |
 
-loop_core on its own (signoff/loop_core.toml, runs/signoff_loop_core.txt) gives loop_q 1.011 on the extracted layout, with DRC clean and LVS matched.
+loop_core on its own (signoff/loop_core.toml, runs/signoff_loop_core.txt) gives loop_q from 1.011 to 1.015 over the three corners on the extracted layout in the same CI run (bench `loop`), with DRC clean and LVS matched.
 
 ## Noise
 
