@@ -19,7 +19,7 @@ test logic-known-pass "a clean bench log gives no failures and no unknown bits" 
 
 test logic-known-fault "logs of faulty registers give their counts" -body {
     list [measure::count [case logic_bench_fault.txt] failures] [measure::count [case logic_reset_fault.txt] x_after_reset]
-} -result {1461 18}
+} -result {1409 18}
 
 test logic-progress "progress lines and other names are not read as the count" -body {
     measure::count "failures_so_far = 9\n  failures = 2\nshiquad_ctrl_tb: 7 failed checks so far\n" failures

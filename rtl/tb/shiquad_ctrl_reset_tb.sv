@@ -12,27 +12,30 @@ module shiquad_ctrl_reset_tb;
     logic [6:0] unknown_f0_in;
     logic [4:0] unknown_q_in;
     logic [2:0] unknown_mode_in;
+    logic [1:0] unknown_g_in;
     logic random_ld;
     logic [6:0] random_f0_in;
     logic [4:0] random_q_in;
     logic [2:0] random_mode_in;
+    logic [1:0] random_g_in;
     logic [6:0] f0 [2];
     logic [4:0] q [2];
     logic [2:0] mode [2];
+    logic [1:0] g [2];
 
     integer seed = 7;
     integer unknown_bits = 0;
 
     shiquad_ctrl unknown_inputs (
         .clk(clk), .rst_n(rst_n), .ld(unknown_ld),
-        .f0_in(unknown_f0_in), .q_in(unknown_q_in), .mode_in(unknown_mode_in),
-        .f0(f0[0]), .q(q[0]), .mode(mode[0])
+        .f0_in(unknown_f0_in), .q_in(unknown_q_in), .mode_in(unknown_mode_in), .g_in(unknown_g_in),
+        .f0(f0[0]), .q(q[0]), .mode(mode[0]), .g(g[0])
     );
 
     shiquad_ctrl random_inputs (
         .clk(clk), .rst_n(rst_n), .ld(random_ld),
-        .f0_in(random_f0_in), .q_in(random_q_in), .mode_in(random_mode_in),
-        .f0(f0[1]), .q(q[1]), .mode(mode[1])
+        .f0_in(random_f0_in), .q_in(random_q_in), .mode_in(random_mode_in), .g_in(random_g_in),
+        .f0(f0[1]), .q(q[1]), .mode(mode[1]), .g(g[1])
     );
 
     // count output bits that are x or z
@@ -42,9 +45,10 @@ module shiquad_ctrl_reset_tb;
             for (int i = 0; i < 7; i++) if (f0[copy][i] !== 1'b0 && f0[copy][i] !== 1'b1) found++;
             for (int i = 0; i < 5; i++) if (q[copy][i] !== 1'b0 && q[copy][i] !== 1'b1) found++;
             for (int i = 0; i < 3; i++) if (mode[copy][i] !== 1'b0 && mode[copy][i] !== 1'b1) found++;
+            for (int i = 0; i < 2; i++) if (g[copy][i] !== 1'b0 && g[copy][i] !== 1'b1) found++;
         end
-        $display("shiquad_ctrl_reset_tb: %0d unknown output bits %s (f0 %b %b, q %b %b, mode %b %b)",
-                 found, when, f0[0], f0[1], q[0], q[1], mode[0], mode[1]);
+        $display("shiquad_ctrl_reset_tb: %0d unknown output bits %s (f0 %b %b, q %b %b, mode %b %b, g %b %b)",
+                 found, when, f0[0], f0[1], q[0], q[1], mode[0], mode[1], g[0], g[1]);
         return found;
     endfunction
 
@@ -53,6 +57,7 @@ module shiquad_ctrl_reset_tb;
         random_f0_in = $random(seed);
         random_q_in = $random(seed);
         random_mode_in = $random(seed);
+        random_g_in = $random(seed);
     endtask
 
     initial begin
@@ -83,6 +88,7 @@ module shiquad_ctrl_reset_tb;
             random_f0_in = $random(seed);
             random_q_in = $random(seed);
             random_mode_in = $random(seed);
+            random_g_in = $random(seed);
             #(PERIOD / 2) clk = 1'b0;
         end
         unknown_bits += count_unknown("after release, ld low");
