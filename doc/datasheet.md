@@ -92,23 +92,24 @@ The bench `trim` does this search on the extracted loop and then holds the code 
 
 ## Control logic
 
-shiquad_ctrl holds the codes and the mode in registers. On a rising clock edge with `ld` high it loads all three inputs at once, so the filter never sees a mix of old and new codes. An asynchronous reset (`rst_n` low) loads f0 code 31, Q code 7 and band-pass.
+shiquad_ctrl holds the codes, the mode and the gain code in registers. On a rising clock edge with `ld` high it loads all four inputs at once, so the filter never sees a mix of old and new codes. An asynchronous reset (`rst_n` low) loads f0 code 31, Q code 7, band-pass and gain code 2 (0 dB).
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | register clock, 50 MHz or less |
 | rst_n | input | asynchronous reset, active low |
 | ld | input | load enable, sampled on the rising edge of clk |
-| f0_in[6:0], q_in[4:0], mode_in[2:0] | input | codes and mode to load |
-| f0[6:0], q[4:0], mode[2:0] | output | to the f0, Q and mode pins of the filter |
+| f0_in[6:0], q_in[4:0], mode_in[2:0], g_in[1:0] | input | codes, mode and gain code to load |
+| f0[6:0], q[4:0], mode[2:0], g[1:0] | output | to the f0, Q, mode and gain pins of the filter |
 
 | Register | Width | Reset value |
 |---|---|---|
 | f0 | 7 | 31 |
 | q | 5 | 7 |
 | mode | 3 | 1 (band-pass) |
+| g | 2 | 2 (0 dB; codes 0 to 3 are -6, -3, 0 and +3 dB) |
 
-The logic is synthesised and routed by the stock OpenROAD flow on sky130_fd_sc_hd (flow/config.mk, tools/flow.tcl) into 68 cells. At a 20 ns clock period with a 5% derate the worst setup slack is 13.4 ns and the worst hold slack is 0.26 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, with no routing or antenna violation (bench `flow`). The routed netlist is typed out as kit transistor cells in cells/shiquad_ctrl_gates.spice, and the whole-circuit transient runs with it.
+The logic is synthesised and routed by the stock OpenROAD flow on sky130_fd_sc_hd (flow/config.mk, tools/flow.tcl) into 76 cells. At a 20 ns clock period with a 5% derate the worst setup slack is 13.4 ns and the worst hold slack is 0.26 ns over the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) libraries, with no routing or antenna violation (bench `flow`). The routed netlist is typed out as kit transistor cells in cells/shiquad_ctrl_gates.spice, and the whole-circuit transient runs with it.
 
 ## Settling
 
