@@ -3,10 +3,10 @@ Shiquad whole-circuit transient, five modes loaded by the routed control logic
 .include ../cells/shiquad_ctrl_gates.spice
 
 * filter with its code pins on the control logic
-xdut vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd 0 shiquad
+xdut vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 g_1 g_0 vdd 0 shiquad
 xctrl clk rst_n ld f0_in_6 f0_in_5 f0_in_4 f0_in_3 f0_in_2 f0_in_1 f0_in_0 q_in_4 q_in_3 q_in_2 q_in_1 q_in_0
-+ mode_in_2 mode_in_1 mode_in_0 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0
-+ vdd 0 shiquad_ctrl_gates
++ mode_in_2 mode_in_1 mode_in_0 g_in_1 g_in_0 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0
++ mode_2 mode_1 mode_0 g_1 g_0 vdd 0 shiquad_ctrl_gates
 
 * source impedances and load
 Rin sig vin 1k
@@ -37,6 +37,8 @@ xiq_0 0 0 0 vdd vdd q_in_0 sky130_fd_sc_hd__inv_1
 ximode_2 mode_2_n 0 0 vdd vdd mode_in_2 sky130_fd_sc_hd__inv_1
 ximode_1 mode_1_n 0 0 vdd vdd mode_in_1 sky130_fd_sc_hd__inv_1
 ximode_0 mode_0_n 0 0 vdd vdd mode_in_0 sky130_fd_sc_hd__inv_1
+xig_1 0 0 0 vdd vdd g_in_1 sky130_fd_sc_hd__inv_1
+xig_0 high 0 0 vdd vdd g_in_0 sky130_fd_sc_hd__inv_1
 
 * write every 10 us from 5 us: three 20 ns clock pulses, ld high around the second rising edge
 Vclk_n clk_n 0 pwl(0 0 1u {vdd} 5u {vdd} 5.02u {vdd} 5.021u 0 5.03u 0 5.031u {vdd}
@@ -46,7 +48,8 @@ Vld_n ld_n 0 pwl(0 0 1u {vdd} 5u {vdd} 5.03u {vdd} 5.031u 0 5.05u 0 5.051u {vdd}
 * reset held through the ramp, released at 2 us, pulsed again at 75.5 us
 Vrst_n rst_n_n 0 pwl(0 0 1u {vdd} 2u {vdd} 2.001u 0 75.5u 0 75.501u {vdd} 75.7u {vdd} 75.701u 0)
 
-* codes: f0 31 then 0 from 65 us, Q 7, modes 1 0 2 3 4 1 from 5, 25, 35, 45, 55, 65 us
+* codes: f0 31 then 0 from 65 us, Q 7, modes 1 0 2 3 4 1 from 5, 25, 35, 45, 55, 65 us,
+* gain 2 (0 dB) throughout, the same as its reset value
 Vhigh high 0 pwl(0 0 1u {vdd})
 Vf0_low_n f0_low_n 0 pwl(0 0 65u 0 65.001u {vdd})
 Vmode_2_n mode_2_n 0 pwl(0 0 1u {vdd} 55u {vdd} 55.001u 0 65u 0 65.001u {vdd})
@@ -59,7 +62,7 @@ Vmode_0_n mode_0_n 0 pwl(0 0 25u 0 25.001u {vdd} 45u {vdd} 45.001u 0 55u 0 55.00
 
 .control
 set num_threads=1
-save vdd vin vout vref f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0
+save vdd vin vout vref f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 g_1 g_0
 tran 5n 85u 0 20n
 
 * in-phase and quadrature parts of input and output
@@ -169,11 +172,22 @@ foreach moment 74u 80u
     end
     let weight = weight/2
   end
-  echo "codes at $moment f0 $&f0_code q $&q_code mode $&mode_code"
+  let g_code = 0
+  let weight = 2
+  foreach pin g_1 g_0
+    let level = 0
+    meas tran level find v($pin) at=$moment
+    if level > supply/2
+      let g_code = g_code + weight
+    end
+    let weight = weight/2
+  end
+  echo "codes at $moment f0 $&f0_code q $&q_code mode $&mode_code g $&g_code"
 end
 let f0_after_reset = f0_code
 let q_after_reset = q_code
 let mode_after_reset = mode_code
-print f0_after_reset q_after_reset mode_after_reset
+let g_after_reset = g_code
+print f0_after_reset q_after_reset mode_after_reset g_after_reset
 .endc
 .end
