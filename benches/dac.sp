@@ -22,7 +22,7 @@ Vq0 q_0 0 dc {vdd}
 * blocks, with ammeters on iref and ifq
 Xbias iref vdd 0 bias_cgm
 Vmref iref iref_dac 0
-Xf0 iref_dac f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 if2 if3 if4 ifq vdd 0 dac_f0
+Xf0 iref_dac f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 if2 if3 ifq vdd 0 dac_f0
 Vmq ifq ifq_dac 0
 Xq ifq_dac q_4 q_3 q_2 q_1 q_0 iq1 iq5 vdd 0 dac_q
 
@@ -31,8 +31,6 @@ Vl2 if2 ld2 0
 XLD2 ld2 ld2 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA2's ib diode
 Vl3 if3 ld3 0
 XLD3 ld3 ld3 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA3's ib diode
-Vl4 if4 ld4 0
-XLD4 ld4 ld4 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA4's ib diode
 Vl1 iq1 ld1 0
 XLD1 ld1 ld1 0 0 sky130_fd_pr__nfet_01v8 w=12.3 l=2 nf=2 ad=1.7835 as=3.567 pd=12.88 ps=25.76 $ OTA1's ib diode
 Vl5 iq5 ld5 0
@@ -48,24 +46,22 @@ let vhigh = v(vdd)
 set vhigh_text = "$&vhigh"
 let if2_ua = i(vl2)*1e6
 let if3_ua = i(vl3)*1e6
-let if4_ua = i(vl4)*1e6
 let ifq_ua = i(vmq)*1e6
 let iq1_ua = i(vl1)*1e6
 let iq5_ua = i(vl5)*1e6
 let iref_ua = i(vmref)*1e6
-print iref_ua if2_ua if3_ua if4_ua ifq_ua iq1_ua iq5_ua
+print iref_ua if2_ua if3_ua ifq_ua iq1_ua iq5_ua
 
 * supply current less the currents delivered to the loads (ifq counts as a load)
-let idd_bias_ua = -i(vdd)*1e6 - (if2_ua + if3_ua + if4_ua + ifq_ua + iq1_ua + iq5_ua)
+let idd_bias_ua = -i(vdd)*1e6 - (if2_ua + if3_ua + ifq_ua + iq1_ua + iq5_ua)
 print idd_bias_ua
 
 * f0 sweep over every code, at Q code 7
 * Law If = iref (code + 33) / 160, 4.0 uA at code 31 from 10 uA
-* The error is the worst of the four copies against it.
+* The error is the worst of the three copies against it.
 set code_text = 0
 set last2 = 0
 set last3 = 0
-set last4 = 0
 set lastq = 0
 set f0_nonmono = 0
 set err_text = 0
@@ -89,23 +85,20 @@ while $code_text lt 128
   let ideal = i(vmref)*($code_text + 33)/160
   let e2 = 100*(i(vl2)/ideal - 1)
   let e3 = 100*(i(vl3)/ideal - 1)
-  let e4 = 100*(i(vl4)/ideal - 1)
   let eifq = 100*(i(vmq)/ideal - 1)
-  let err = max(max(abs(e2), abs(e3)), max(abs(e4), abs(eifq)))
+  let err = max(max(abs(e2), abs(e3)), abs(eifq))
   let err_max = max(err, $err_text)
   set err_text = "$&err_max"
-  let rise = min(min(i(vl2) - $last2, i(vl3) - $last3), min(i(vl4) - $last4, i(vmq) - $lastq))
+  let rise = min(min(i(vl2) - $last2, i(vl3) - $last3), i(vmq) - $lastq)
   if rise le 0
     let count = $f0_nonmono + 1
     set f0_nonmono = "$&count"
   end
   let now2 = i(vl2)
   let now3 = i(vl3)
-  let now4 = i(vl4)
   let nowq = i(vmq)
   set last2 = "$&now2"
   set last3 = "$&now3"
-  set last4 = "$&now4"
   set lastq = "$&nowq"
   if ($code_text eq 0) or ($code_text eq 15) or ($code_text eq 31) or ($code_text eq 63) or ($code_text eq 127)
     echo err_c$code_text$sfx = $&err

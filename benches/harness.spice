@@ -2,7 +2,7 @@
 .include ../cells/shiquad.spice
 
 * device under test
-xdut vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd 0 shiquad
+xdut vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 g_1 g_0 vdd 0 shiquad
 
 * source impedances and load
 Rin sig vin 1k

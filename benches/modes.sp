@@ -9,8 +9,8 @@ Vsig sig mid dc 0 ac 1
 Rin sig vin 1k
 
 * one filter with its bench load for each mode, so a single sweep serves all five
-.subckt mode_rig vin out vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 n2=1 n1=1 n0=1
-xdut vin vref out f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd 0 shiquad
+.subckt mode_rig vin out vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 g_1 g_0 n2=1 n1=1 n0=1
+xdut vin vref out f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 g_1 g_0 vdd 0 shiquad
 Rref mid vref 10k
 Cload out 0 2p
 xinv2 mode_2n 0 0 vdd vdd mode_2 sky130_fd_sc_hd__inv_1
@@ -22,11 +22,11 @@ vmode0 mode_0n 0 {n0*vdd}
 .ends mode_rig
 
 * inverter inputs are the complements of the mode code
-xbp vin out_bp vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_rig n2=1 n1=1 n0=0
-xlp vin out_lp vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_rig n2=1 n1=1 n0=1
-xhp vin out_hp vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_rig n2=1 n1=0 n0=1
-xbs vin out_bs vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_rig n2=1 n1=0 n0=0
-xap vin out_ap vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_rig n2=0 n1=1 n0=1
+xbp vin out_bp vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 g_1 g_0 mode_rig n2=1 n1=1 n0=0
+xlp vin out_lp vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 g_1 g_0 mode_rig n2=1 n1=1 n0=1
+xhp vin out_hp vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 g_1 g_0 mode_rig n2=1 n1=0 n0=1
+xbs vin out_bs vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 g_1 g_0 mode_rig n2=1 n1=0 n0=0
+xap vin out_ap vdd mid f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 g_1 g_0 mode_rig n2=0 n1=1 n0=1
 
 .control
 set num_threads=1

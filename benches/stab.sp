@@ -10,8 +10,8 @@ Rref mid vref 10k
 Cload vout 0 2p
 
 * filter without OTA4, which is fed back through the probe
-xfilter vin vref vout if4 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd 0 shiquad_core
-xota4 vref fb 0 vout if4 vdd 0 ota
+xfilter vin vref vout ib1 ib1b ib1c f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd 0 shiquad_core
+xota4 vref fb vout ib1 ib1b ib1c g_1 g_0 vdd 0 iv_converter
 
 * loop-breaking probe at the gate of OTA4's inverting input
 Vinj fb vout dc 0 ac 1

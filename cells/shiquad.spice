@@ -6,19 +6,47 @@
 .include bias_cgm.spice
 .include dac_f0.spice
 .include dac_q.spice
+.include iv_converter.spice
 
-.subckt shiquad_core vin vref vout if4 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss
+.subckt shiquad_core vin vref vout ib1 ib1b ib1c f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss
 
 * bias and code DACs
 xbias iref vdd vss bias_cgm
-xdacf iref f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 if2 if3 if4 ifq vdd vss dac_f0
-xdacq ifq q_4 q_3 q_2 q_1 q_0 iq1 iq5 vdd vss dac_q
+xdacf iref f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 if2 if3 ifq vdd vss dac_f0
+xdacq ifq q_4 q_3 q_2 q_1 q_0 ib1 iq5 vdd vss dac_q
 
-* integrator loop
-xcore vin vref v1 v2 t1 t2 t3 iq1 if2 if3 vdd vss loop_core
+* integrator loop, holding the first gm1 slice
+xcore vin vref v1 v2 t1 t2 t3 ib1 if2 if3 vdd vss loop_core
 
-* all-pass replica of gm1
-xota5 vref v1 vss t5 iq5 vdd vss ota
+* Add gm1 slices from Q code 8 (slice b) and 16 (slice c), so no slice carries more than If.
+* They sit beside loop_core until the whole filter is drawn.
+xota1b vin v1 v1 t1 ib1b vdd vss ota
+xota1c vin v1 v1 t1 ib1c vdd vss ota
+
+* all-pass replica of gm1, the same three slices
+xota5a vref v1 vss t5 ib5 vdd vss ota
+xota5b vref v1 vss t5 ib5b vdd vss ota
+xota5c vref v1 vss t5 ib5c vdd vss ota
+
+* Decode the slice enables from the Q code
+xslbn q_4 q_3 vss vss vdd vdd slice_b_n sky130_fd_sc_hd__nor2_1
+xslb slice_b_n vss vss vdd vdd slice_b sky130_fd_sc_hd__inv_1
+xslcn q_4 vss vss vdd vdd slice_c_n sky130_fd_sc_hd__inv_1
+xslc slice_c_n vss vss vdd vdd slice_c sky130_fd_sc_hd__inv_1
+
+* Share iq1 with the enabled slices, and hold the others off
+xpass1b ib1 slice_b ib1b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV at the top current, so the slices share within a few percent; OTA4 follows each slice's own node
+xpass1c ib1 slice_c ib1c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpass1b
+xoff1b ib1b slice_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the disabled slice's tail off
+xoff1c ib1c slice_c_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xoff1b
+
+* Feed OTA5 in all-pass only, since its tap is parked in every other mode
+xpass5 iq5 s5 ib5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpass1b
+xoff5 ib5 s5_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xoff1b
+xpass5b ib5 slice_b ib5b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpass1b
+xpass5c ib5 slice_c ib5c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpass1b
+xoff5b ib5b slice_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xoff1b
+xoff5c ib5c slice_c_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xoff1b
 
 * mode select
 xdec mode_2 mode_1 mode_0 s1 s1_b s2 s2_b s3 s3_b s5 s5_b vdd vss mode_decoder
@@ -40,8 +68,10 @@ cw_iref iref vss 5f
 cw_ifq ifq vss 5f
 cw_if2 if2 vss 10f
 cw_if3 if3 vss 10f
-cw_if4 if4 vss 10f
-cw_iq1 iq1 vss 10f
+cw_ib1b ib1b vss 10f
+cw_ib1c ib1c vss 10f
+cw_ib5 ib5 vss 10f
+cw_ib1 ib1 vss 20f
 cw_iq5 iq5 vss 10f
 cw_t1 t1 vss 15f
 cw_t2 t2 vss 15f
@@ -50,18 +80,16 @@ cw_t5 t5 vss 15f
 cw_vout vout vss 20f
 cw_vref vref vss 30f
 
-* OTA5 is not drawn, so the 13 fF of its inner wiring that the ota cell no longer carries is put on its output
-cw_ota5 t5 vss 13f
+* OTA5 and the outer gm1 slices are not drawn, so the 13 fF of inner wiring that the ota cell no longer carries goes on each output
+cw_ota5 t5 vss 39f
+cw_ota1 t1 vss 26f
 .ends shiquad_core
 
-.subckt shiquad vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss
+.subckt shiquad vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 g_1 g_0 vdd vss
 
 * filter, taps and bias
-xfilter vin vref vout if4 f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss shiquad_core
+xfilter vin vref vout ib1 ib1b ib1c f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss shiquad_core
 
-* current-to-voltage converter
-xota4 vref vout vss vout if4 vdd vss ota
-
-* OTA4 is not drawn either: its inner wiring goes on vout
-cw_ota4 vout vss 13f
+* current-to-voltage converter, its segments on the gm1 slices' ib nodes
+xota4 vref vout vout ib1 ib1b ib1c g_1 g_0 vdd vss iv_converter
 .ends shiquad

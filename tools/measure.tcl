@@ -442,3 +442,17 @@ proc measure::count {text name} {
     }
     return $worst
 }
+
+# spread of a set of values as the largest over the smallest, less one, in %
+proc measure::spread_pct {values} {
+    if {[llength $values] < 2} {
+        error "a spread needs at least two values"
+    }
+    set values [lmap value $values {number $value "spread value"}]
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$low <= 0} {
+        error "a spread needs positive values"
+    }
+    return [expr {($high / $low - 1) * 100}]
+}
