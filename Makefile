@@ -6,10 +6,13 @@ SIM := signoff sim signoff/shiquad.toml
 
 .PHONY: all system test unit signoff logic corners review crossings settle layout plot plots dacs ota-drawn model flow gates clean
 
+LAYOUT := build/layout/loop_core.gds
+MODEL := build/model/shiquad.osdi
+
 # whole-circuit transient at the typical corner, codes loaded by the routed logic
 all: system
 
-system:
+system: $(LAYOUT)
 	$(SIM) system --corner tt
 	@grep -h -E "^(bp|lp|hp|bs|ap) |^codes at" build/signoff/shiquad.sim.system/spec/system/tt/run.log
 
@@ -19,15 +22,15 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: $(LAYOUT) $(MODEL)
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # Verilog-A model, compiled by OpenVAF; the model bench compiles its own copy in its run folder
-model:
+model $(MODEL): model/shiquad.va
 	mkdir -p build/model
-	openvaf model/shiquad.va -o build/model/shiquad.osdi
+	openvaf model/shiquad.va -o $(MODEL)
 
 # control-logic bench and reset test in Icarus, logs under build/logic
 logic:
@@ -46,12 +49,12 @@ gates:
 	tclsh tools/gates.tcl build/flow/results/sky130hd/shiquad_ctrl/base/6_final.v cells/shiquad_ctrl_gates.spice
 
 # every bench at every corner, recorded under runs/
-corners:
+corners: $(LAYOUT)
 	mkdir -p runs
 	$(SIM) bp bs thd noise stab modes trim tune startup ota dac offset decoder --corner $(CORNERS) | tee runs/corners.txt
 
 # the runs that cover the findings of the plan's design review
-review:
+review: $(LAYOUT)
 	mkdir -p runs
 	( $(SIM) ota --corner ss_cold ; \
 	  $(SIM) ota --corner tt --at vdd=1.62 ; \
@@ -59,13 +62,13 @@ review:
 	  $(SIM) idd --corner tt ) | tee runs/review.txt
 
 # block benches at the crossings: passives against transistors, and supply against process and temperature
-crossings:
+crossings: $(LAYOUT)
 	mkdir -p runs
 	( signoff sim crossings/crossings.toml ota dac decoder loop startup bp tune --corner ss_lowrc,ff_highrc,ff_hot_lowv ; \
 	  $(SIM) ota dac decoder loop startup bp --corner ss_cold --at vdd=1.98 ) | tee runs/crossings.txt
 
 # tone settling after f0 code and mode steps, one corner at a time with its run time
-settle: layout
+settle: $(LAYOUT)
 	mkdir -p runs
 	@rm -f runs/settle.txt; \
 	for corner in tt ss_cold ff_hot; do \
@@ -77,6 +80,10 @@ settle: layout
 
 # loop_core drawn by the Magic script, GDS under build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the sign-off and the whole-filter benches draw the layout when it is missing; make layout draws it again
+$(LAYOUT): layout/loop_core.tcl
+	$(MAKE) layout
 
 layout:
 	rm -f build/layout/loop_core.gds
@@ -96,7 +103,7 @@ plots: plot
 	tclsh tools/plots.tcl
 
 # the OTA's phase from its extracted layout, against the schematic
-ota-drawn: layout
+ota-drawn: $(LAYOUT)
 	mkdir -p runs
 	( signoff sim crossings/ota_drawn.toml ota_phase --corner tt,ss_cold,ff_hot ; \
 	  signoff sim crossings/ota_drawn.toml ota_phase --corner tt,ss_cold,ff_hot --schematic ) | tee runs/ota_drawn.txt

@@ -110,54 +110,62 @@ end
 echo f0_err_max_pct = $err_text
 echo f0_nonmono = $f0_nonmono
 
-* Q sweep over every code, at f0 code 31
-* Law iq = ifq (code + 6) / 13, so iq = ifq at Q code 7
+* Q sweep over every code, at f0 codes 31 and 127
+* Law iq = ifq (code + 6) / 13, so iq = ifq at Q code 7. Code 127 gives the largest unit
+* current, where the rail leaves the output copies least headroom.
 alter vb4 dc = $vhigh_text
 alter vb3 dc = $vhigh_text
 alter vb2 dc = $vhigh_text
 alter vb1 dc = $vhigh_text
 alter vb0 dc = $vhigh_text
-alter vb5 dc = 0
-alter vb6 dc = 0
-set code_text = 0
-set last1 = 0
-set last5 = 0
 set q_nonmono = 0
 set err_text = 0
-while $code_text lt 32
-  let k = $code_text
-  let b0 = $vhigh_text*(k - 2*floor(k/2))
-  let b1 = $vhigh_text*(floor(k/2) - 2*floor(k/4))
-  let b2 = $vhigh_text*(floor(k/4) - 2*floor(k/8))
-  let b3 = $vhigh_text*(floor(k/8) - 2*floor(k/16))
-  let b4 = $vhigh_text*(floor(k/16) - 2*floor(k/32))
-  alter vq0 dc = $&b0
-  alter vq1 dc = $&b1
-  alter vq2 dc = $&b2
-  alter vq3 dc = $&b3
-  alter vq4 dc = $&b4
-  op
-  let ideal = i(vmq)*($code_text + 6)/13
-  let e1 = 100*(i(vl1)/ideal - 1)
-  let e5 = 100*(i(vl5)/ideal - 1)
-  let err = max(abs(e1), abs(e5))
-  let err_max = max(err, $err_text)
-  set err_text = "$&err_max"
-  let rise = min(i(vl1) - $last1, i(vl5) - $last5)
-  if rise le 0
-    let count = $q_nonmono + 1
-    set q_nonmono = "$&count"
+foreach f0_top 0 1
+  let top = $vhigh_text*$f0_top
+  alter vb5 dc = $&top
+  alter vb6 dc = $&top
+  set code_text = 0
+  set last1 = 0
+  set last5 = 0
+  while $code_text lt 32
+    let k = $code_text
+    let b0 = $vhigh_text*(k - 2*floor(k/2))
+    let b1 = $vhigh_text*(floor(k/2) - 2*floor(k/4))
+    let b2 = $vhigh_text*(floor(k/4) - 2*floor(k/8))
+    let b3 = $vhigh_text*(floor(k/8) - 2*floor(k/16))
+    let b4 = $vhigh_text*(floor(k/16) - 2*floor(k/32))
+    alter vq0 dc = $&b0
+    alter vq1 dc = $&b1
+    alter vq2 dc = $&b2
+    alter vq3 dc = $&b3
+    alter vq4 dc = $&b4
+    op
+    let ideal = i(vmq)*($code_text + 6)/13
+    let e1 = 100*(i(vl1)/ideal - 1)
+    let e5 = 100*(i(vl5)/ideal - 1)
+    let err = max(abs(e1), abs(e5))
+    let err_max = max(err, $err_text)
+    set err_text = "$&err_max"
+    let rise = min(i(vl1) - $last1, i(vl5) - $last5)
+    if rise le 0
+      let count = $q_nonmono + 1
+      set q_nonmono = "$&count"
+    end
+    let now1 = i(vl1)
+    let now5 = i(vl5)
+    set last1 = "$&now1"
+    set last5 = "$&now5"
+    if ($code_text eq 0) or ($code_text eq 7) or ($code_text eq 31)
+      if $f0_top eq 1
+        echo errq_f0top_c$code_text$sfx = $&err
+      else
+        echo errq_c$code_text$sfx = $&err
+      end
+    end
+    let next = $code_text + 1
+    set code_text = "$&next"
+    destroy all
   end
-  let now1 = i(vl1)
-  let now5 = i(vl5)
-  set last1 = "$&now1"
-  set last5 = "$&now5"
-  if ($code_text eq 0) or ($code_text eq 7) or ($code_text eq 31)
-    echo errq_c$code_text$sfx = $&err
-  end
-  let next = $code_text + 1
-  set code_text = "$&next"
-  destroy all
 end
 echo q_err_max_pct = $err_text
 echo q_nonmono = $q_nonmono

@@ -131,12 +131,13 @@ let iref_scale = abs(i(vrefload))/10e-6
 print iref_scale
 set scale_text = "$&iref_scale"
 
-* Sweep the bias over the f0 codes, ib = 4 uA (code + 33) / 64 at the corner's reference
+* Sweep the bias over the f0 codes, ib = 4 uA (code + 33) / 64 at the corner's reference, and on to
+* code 140, 8% over code 127, which covers a gm1 slice that takes more than its share of Iq
 * Figures pass between analyses as strings, because each analysis opens a new plot.
 alterparam park=0
 set bad_text = 0
 set last_text = 0
-foreach code 0 7 15 23 31 47 63 79 95 111 127
+foreach code 0 7 15 23 31 47 63 79 95 111 127 140
   alterparam ibias = {4e-6*($code + 33)/64*$scale_text}
   reset
   ac lin 1 1k 1k

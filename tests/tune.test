@@ -94,4 +94,22 @@ test deviation-empty "no code in the f0 range fails" -body {
     measure::q_deviation $law 31 3e6 4e6
 } -returnCodes error -result "no code has f0 from 3e6 to 4e6"
 
+# spread of f0 across the Q codes
+test spread-known "1.00 to 1.03 is a 3% spread" -body {
+    format %.6f [measure::spread_pct {1.00e6 1.01e6 1.03e6}]
+} -result 3.000000
+
+test spread-order "the spread does not depend on the order of the values" -body {
+    list [format %.4f [measure::spread_pct {2.0 1.0 1.5}]] [format %.4f [measure::spread_pct {1.0 1.5 2.0}]]
+} -result {100.0000 100.0000}
+
+test spread-short "one value has no spread" -body {
+    measure::spread_pct {1.0e6}
+} -returnCodes error -result "a spread needs at least two values"
+
+test spread-garbled "a value that is not a number fails" -body {
+    measure::spread_pct {1.0e6 nan}
+} -returnCodes error -match glob -result "spread value is not a finite number*"
+
+
 cleanupTests

@@ -85,6 +85,37 @@ proc filter::simulate {name text {may_fail_measures 0}} {
 
     # keep ngspice's notes apart, since they can land inside a printed line
     set failed [catch {exec ngspice -b $deck > $log 2> $notes}]
+    return [check $name $failed $may_fail_measures]
+}
+
+# run several decks side by side, each in its own ngspice, and return their logs in order
+proc filter::simulate_all {names texts} {
+    global env
+    foreach name $names text $texts {
+        set deck [file join $env(SIGNOFF_DIR) $name.sp]
+        spill $deck $text
+        file delete [file join $env(SIGNOFF_DIR) $name.status]
+        set script "ngspice -b '$deck' > '[file join $env(SIGNOFF_DIR) $name.log]' 2> '[file join $env(SIGNOFF_DIR) $name.stderr]'; echo \$? > '[file join $env(SIGNOFF_DIR) $name.status]'"
+        exec sh -c $script &
+    }
+
+    # wait for every run, which signoff's own time-out bounds
+    foreach name $names {
+        set status [file join $env(SIGNOFF_DIR) $name.status]
+        while {![file exists $status] || [file size $status] == 0} {
+            after 500
+        }
+    }
+    return [lmap name $names {
+        check $name [expr {[string trim [slurp [file join $env(SIGNOFF_DIR) $name.status]]] ne "0"}] 0
+    }]
+}
+
+# read a run's log, failing on any error or failed measure that the caller does not expect
+proc filter::check {name failed may_fail_measures} {
+    global env
+    set log [file join $env(SIGNOFF_DIR) $name.log]
+    set notes [file join $env(SIGNOFF_DIR) $name.stderr]
     set output [slurp $log]
     set lines [split "$output\n[slurp $notes]" \n]
     if {$may_fail_measures} {
@@ -120,22 +151,38 @@ proc filter::band_pass_lines {tag code {sweep "ac dec 100 20k 20meg"}} {
         "destroy all"] \n]
 }
 
-# search the f0 code nearest 1 MHz at 27 C and 1.8 V on the corner's process and passives
+# search the f0 code nearest 1 MHz at 27 C and 1.8 V on the corner's process and passives:
+# every eighth code first, then every code within eight of the nearest, since f0 rises with the code
 proc filter::trim_search {header} {
     variable trim_first
     variable trim_last
     variable trim_target
+    set coarse [list $trim_last]
+    for {set code $trim_first} {$code < $trim_last} {incr code 8} {
+        lappend coarse $code
+    }
+    set points [sweep_codes trimcoarse $header [lsort -integer $coarse]]
+    set best [measure::nearest_code $points $trim_target]
+    set fine {}
+    for {set code [expr {max($trim_first, $best - 8)}]} {$code <= min($trim_last, $best + 8)} {incr code} {
+        lappend fine $code
+    }
+    set points [sweep_codes trimfine $header $fine]
+    return [list [measure::nearest_code $points $trim_target] $points]
+}
+
+# band-pass f0 at each of a list of codes, at 27 C and 1.8 V, as code -> f0
+proc filter::sweep_codes {name header codes} {
     set control {}
-    for {set code $trim_first} {$code <= $trim_last} {incr code} {
+    foreach code $codes {
         lappend control [code_lines f0 7 1.8 $code] [band_pass_lines trimpoint $code]
     }
-    set log [simulate sweep [deck benches/bp.sp [measure::header_at $header 27 1.8] {} [join $control \n]]]
+    set log [simulate $name [deck benches/bp.sp [measure::header_at $header 27 1.8] {} [join $control \n]]]
     set points [measure::sweep_points $log]
-    set count [expr {$trim_last - $trim_first + 1}]
-    if {[dict size $points] != $count} {
-        error "the trim sweep gave [dict size $points] of $count codes"
+    if {[dict size $points] != [llength $codes]} {
+        error "the trim sweep gave [dict size $points] of [llength $codes] codes"
     }
-    return [list [measure::nearest_code $points $trim_target] $points]
+    return $points
 }
 
 # run one bench at each f0 code and read one figure from each log, as code -> {figure log}

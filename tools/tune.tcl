@@ -8,17 +8,17 @@ set f0_planes {0 7 31}
 set q_planes {0 31 63 95 127}
 set idd_q_codes {0 7 8 15 16 31}
 
-# Take 200 points a decade, which holds the interpolated f0 within 0.01% and so resolves the
-# 0.3% steps at the top codes. The first plane starts at 5 kHz because code 0 sits near 60 kHz,
-# and the others sweep 1/8 to 8 times the f0 that it found, wide enough for Q 0.3.
-set full_sweep "ac dec 200 5k 20meg"
+# Take 100 points a decade, which holds the interpolated f0 within about 0.05%, well under the
+# 0.37% step at the top code. The nominal plane sweeps from 50 kHz, under code 0's lower -3 dB
+# point at ss_cold, and the others sweep 1/6 to 6 times the f0 that it found, wide enough for Q 0.3.
+set full_sweep "ac dec 100 50k 20meg"
 
 proc mhz {value} {
     format %.5f [expr {$value / 1e6}]
 }
 
 proc window {f0} {
-    format "ac dec 200 %.6g %.6g" [expr {$f0 / 8}] [expr {$f0 * 8}]
+    format "ac dec 100 %.6g %.6g" [expr {$f0 / 6}] [expr {$f0 * 6}]
 }
 
 try {
@@ -26,7 +26,7 @@ try {
     set vdd $env(SIGNOFF_VDD)
 
     # step the f0 code at the nominal Q code over the whole window
-    set control [list [filter::code_lines q 5 $vdd $q_nominal]]
+    set control [list "option klu" [filter::code_lines q 5 $vdd $q_nominal]]
     for {set code 0} {$code <= $f0_last} {incr code} {
         lappend control [filter::code_lines f0 7 $vdd $code] [filter::band_pass_lines f0plane$q_nominal $code $full_sweep]
     }
@@ -35,17 +35,20 @@ try {
     set planes [dict create f0plane$q_nominal [measure::band_points $log f0plane$q_nominal]]
     set reference [dict map {code point} [dict get $planes f0plane$q_nominal] {lindex $point 0}]
 
-    # step the f0 code at the other Q codes, and the Q code at the chosen f0 codes
-    set control {}
+    # step the f0 code at the other Q codes, and the Q code at the chosen f0 codes, in two runs side by side
+    set halves [list {} {}]
+    set half 0
     foreach q_code $f0_planes {
         if {$q_code == $q_nominal} continue
-        lappend control [filter::code_lines q 5 $vdd $q_code]
+        set control [list "option klu" [filter::code_lines q 5 $vdd $q_code]]
         for {set code 0} {$code <= $f0_last} {incr code} {
             lappend control [filter::code_lines f0 7 $vdd $code] [filter::band_pass_lines f0plane$q_code $code [window [dict get $reference $code]]]
         }
+        lset halves $half [concat [lindex $halves $half] $control]
+        set half [expr {1 - $half}]
     }
     foreach f0_code $q_planes {
-        lappend control [filter::code_lines f0 7 $vdd $f0_code]
+        set control [list [filter::code_lines f0 7 $vdd $f0_code]]
         for {set code 0} {$code <= $q_last} {incr code} {
             lappend control [filter::code_lines q 5 $vdd $code]
             if {$code in $idd_q_codes} {
@@ -53,9 +56,12 @@ try {
             }
             lappend control [filter::band_pass_lines qplane$f0_code $code [window [dict get $reference $f0_code]]]
         }
+        lset halves $half [concat [lindex $halves $half] $control]
+        set half [expr {1 - $half}]
     }
-    puts stderr "tune: f0 codes at Q codes [join $f0_planes {, }], Q codes at f0 codes [join $q_planes {, }]"
-    set log [filter::simulate tune_planes [filter::deck benches/bp.sp $header {} [join $control \n]]]
+    puts stderr "tune: f0 codes at Q codes [join $f0_planes {, }], Q codes at f0 codes [join $q_planes {, }], in two runs"
+    set texts [lmap control $halves {filter::deck benches/bp.sp $header {} [join $control \n]}]
+    set log [join [filter::simulate_all {tune_planes_a tune_planes_b} $texts] \n]
     foreach q_code $f0_planes {
         if {$q_code != $q_nominal} {
             dict set planes f0plane$q_code [measure::band_points $log f0plane$q_code]
