@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff logic corners review crossings settle layout plot plots dacs ota-drawn model flow gates clean
+.PHONY: all system test unit signoff logic corners review crossings settle layout mim plot plots dacs ota-drawn model flow gates clean
 
 # whole-circuit transient at the typical corner, codes loaded by the routed logic
 all: system
@@ -84,6 +84,18 @@ layout:
 	$(MAGIC) layout/loop_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/loop_core.gds || { echo "layout: no build/layout/loop_core.gds"; exit 1; }
 	@echo "layout: wrote build/layout/loop_core.gds"
+
+# one MIM unit extracted alone, and the f0 of the extracted loop against its schematic
+mim: layout
+	rm -f build/mim/mim_unit.spice
+	mkdir -p build/mim runs
+	$(MAGIC) layout/mim_unit.tcl < /dev/null > build/mim/magic.log 2>&1 || { tail -20 build/mim/magic.log; exit 1; }
+	@test -s build/mim/mim_unit.spice || { echo "mim: no build/mim/mim_unit.spice"; exit 1; }
+	@echo "Written by make mim from layout/mim_unit.tcl and tools/mim_report.tcl" > runs/mim_unit.txt
+	$(SIM) bp --corner tt --samples 0 -j 1 --out build/signoff/mim.extracted | tee -a runs/mim_unit.txt
+	$(SIM) bp --corner tt --samples 0 -j 1 --schematic --out build/signoff/mim.schematic | tee -a runs/mim_unit.txt
+	tclsh tools/mim_report.tcl build/mim/mim_unit.spice build/signoff/mim.extracted build/signoff/mim.schematic > build/mim/report.txt
+	@cat build/mim/report.txt | tee -a runs/mim_unit.txt
 
 # layout picture for the docs, through KLayout's Python module
 PYTHON_EXE ?= python3

@@ -49,6 +49,7 @@ You need ngspice 45, Tcl 8.6 with tcltest, Magic, KLayout with its Python module
 | `make settle` | tone settling after f0 code and mode steps at the three corners, recorded in runs/settle.txt |
 | `make review` | the runs that cover the design review's findings, recorded in runs/review.txt |
 | `make crossings` | the block benches at the crossings of passives against transistors (crossings/crossings.toml) and of supply against temperature, recorded in runs/crossings.txt |
+| `make mim` | extracts one MIM unit alone and compares the band-pass f0 of the extracted loop with its schematic at the typical corner, recorded in runs/mim_unit.txt |
 | `make ota-drawn` | the OTA's phase from its extracted layout and from its schematic, recorded in runs/ota_drawn.txt |
 | `make plot` | draws doc/loop_core.png from the layout |
 | `make plots` | draws the datasheet's plots under doc/ from simulation (needs gnuplot) |

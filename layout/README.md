@@ -30,7 +30,7 @@ Run `make layout` to write `build/layout/loop_core.gds`, and `make plot` to redr
 | ota | 128.6 x 31.8 | 4093 | 338 | clean | 27 devices, 7 ports |
 | loop_core | 341.4 x 249.0 | 85007 | 3236 | clean | 105 devices, 12 ports |
 
-Note that Magic extracts about 73 fF from the top to the bottom plate of every MIM unit beside the device itself, so most of the wiring figure of `loop_core` sits on v1, v2 and vss.
+Note that Magic extracts about 74 fF from the top to the bottom plate of every MIM unit beside the device itself, so most of the wiring figure of `loop_core` sits on v1, v2 and vss. Magic's plane order puts the MIM plate outside metal 3 and metal 4, so the metal 4 top plate is counted over the metal 3 bottom plate at 0.084 fF/um2, where the MIM plate shields it in silicon. `make mim` extracts one unit alone (layout/mim_unit.tcl) and records the figure in runs/mim_unit.txt.
 
 ## Planted fault
 
