@@ -1,10 +1,10 @@
 Shiquad low-pass THD, 100 mVpp at 200 kHz
 .include harness.spice
-.param f0code=31 qcode=7 ftone=200k
+.param f0code=31 qcode=7 ftone=200k vpp=100m
 
 Vdd vdd 0 {vdd}
 Vmid mid 0 {vdd/2}
-Vsig sig mid dc 0 sin(0 50m {ftone})
+Vsig sig mid dc 0 sin(0 {vpp/2} {ftone})
 
 * mode 0, low-pass
 vmode_2n mode_2n 0 {vdd}

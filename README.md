@@ -56,6 +56,6 @@ You need ngspice 45, Tcl 8.6 with tcltest, Magic, KLayout with its Python module
 | `make dacs` | writes the DAC netlists from tools/gen_dacs.tcl |
 | `signoff sim signoff/shiquad.toml BENCH --corner tt` | one bench at one corner while you work |
 
-The analog benches are plain ngspice decks in benches/. `trim`, `noise`, `thd`, `tune` and `model` are Tcl command benches (tools/) that build their decks from the same benches, and `logic` and `flow` run Icarus and the OpenROAD flow. Every bench prints its figures as `name = number`. The Tcl tools, the fits and the generators are tested by tests/all.tcl.
+The analog benches are plain ngspice decks in benches/. `trim`, `noise`, `thd`, `dr`, `tune` and `model` are Tcl command benches (tools/) that build their decks from the same benches, and `logic` and `flow` run Icarus and the OpenROAD flow. Every bench prints its figures as `name = number`. The Tcl tools, the fits and the generators are tested by tests/all.tcl.
 
 The design review of the plan, with the run that covers each finding, is in doc/design_review.rst, and the design failures met on the way are in doc/failures.md.
