@@ -49,12 +49,13 @@ You need ngspice 45, Tcl 8.6 with tcltest, Magic, KLayout with its Python module
 | `make settle` | tone settling after f0 code and mode steps at the three corners, recorded in runs/settle.txt |
 | `make review` | the runs that cover the design review's findings, recorded in runs/review.txt |
 | `make crossings` | the block benches at the crossings of passives against transistors (crossings/crossings.toml) and of supply against temperature, recorded in runs/crossings.txt |
+| `make mim` | extracts one MIM unit alone and compares the band-pass f0 of the extracted loop with its schematic at the typical corner, recorded in runs/mim_unit.txt |
 | `make ota-drawn` | the OTA's phase from its extracted layout and from its schematic, recorded in runs/ota_drawn.txt |
 | `make plot` | draws doc/loop_core.png from the layout |
 | `make plots` | draws the datasheet's plots under doc/ from simulation (needs gnuplot) |
 | `make dacs` | writes the DAC netlists from tools/gen_dacs.tcl |
 | `signoff sim signoff/shiquad.toml BENCH --corner tt` | one bench at one corner while you work |
 
-The analog benches are plain ngspice decks in benches/. `trim`, `noise`, `thd`, `tune` and `model` are Tcl command benches (tools/) that build their decks from the same benches, and `logic` and `flow` run Icarus and the OpenROAD flow. Every bench prints its figures as `name = number`. The Tcl tools, the fits and the generators are tested by tests/all.tcl.
+The analog benches are plain ngspice decks in benches/. `trim`, `noise`, `thd`, `dr`, `tune` and `model` are Tcl command benches (tools/) that build their decks from the same benches, and `logic` and `flow` run Icarus and the OpenROAD flow. Every bench prints its figures as `name = number`. The Tcl tools, the fits and the generators are tested by tests/all.tcl.
 
 The design review of the plan, with the run that covers each finding, is in doc/design_review.rst, and the design failures met on the way are in doc/failures.md.
