@@ -61,27 +61,27 @@ while k < 4
   meas ac apr find vr(out_ap) at=$&fa
   meas ac api find vi(out_ap) at=$&fa
 
-  * expected shapes from the fitted f0 and Q, with D = 1 - x^2 + jx/Q
-  * Every tap but the band-pass scales with gm1/gm4, which is 1/Q, so LP, HP, BS and AP carry a 1/Q gain.
+  * expected shapes from the fitted f0 and Q, with D = 1 - x^2 + jx/Q, at H = gm1/gm4 = 1 (gain code 2)
+  * The band-pass peak is Q H, and the other modes carry H.
   let a = 1 - xk^2
   let b = xk/q
   let m = a^2 + b^2
   let invr = a/m
   let invi = -b/m
-  let er = -b*invi
-  let ei = b*invr
+  let er = -xk*invi
+  let ei = xk*invr
   let e0 = sqrt((bpr - er)^2 + (bpi - ei)^2)/(1 + sqrt(er^2 + ei^2))
-  let er = -invr/q
-  let ei = -invi/q
+  let er = -invr
+  let ei = -invi
   let e1 = sqrt((lpr - er)^2 + (lpi - ei)^2)/(1 + sqrt(er^2 + ei^2))
-  let er = -xk^2*invr/q
-  let ei = -xk^2*invi/q
+  let er = -xk^2*invr
+  let ei = -xk^2*invi
   let e2 = sqrt((hpr - er)^2 + (hpi - ei)^2)/(1 + sqrt(er^2 + ei^2))
-  let er = a*invr/q
-  let ei = a*invi/q
+  let er = a*invr
+  let ei = a*invi
   let e3 = sqrt((bsr - er)^2 + (bsi - ei)^2)/(1 + sqrt(er^2 + ei^2))
-  let er = (a*invr + b*invi)/q
-  let ei = (a*invi - b*invr)/q
+  let er = a*invr + b*invi
+  let ei = a*invi - b*invr
   let e4 = sqrt((apr - er)^2 + (api - ei)^2)/(1 + sqrt(er^2 + ei^2))
   compose errors values $&e0 $&e1 $&e2 $&e3 $&e4
   let worst = (worst gt errors)*worst + (worst le errors)*errors

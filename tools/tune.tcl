@@ -13,6 +13,10 @@ set idd_q_codes {0 7 8 15 16 31}
 # point at ss_cold, and the others sweep 1/6 to 6 times the f0 that it found, wide enough for Q 0.3.
 set full_sweep "ac dec 100 50k 20meg"
 
+# Step the sources up from zero for each operating point. Every code change otherwise falls back
+# to gmin stepping, which took three times as long, and the two agree within 0.01% of f0.
+set options "option klu noopiter gminsteps=0"
+
 proc mhz {value} {
     format %.5f [expr {$value / 1e6}]
 }
@@ -26,7 +30,7 @@ try {
     set vdd $env(SIGNOFF_VDD)
 
     # step the f0 code at the nominal Q code over the whole window
-    set control [list "option klu" [filter::code_lines q 5 $vdd $q_nominal]]
+    set control [list $options [filter::code_lines q 5 $vdd $q_nominal]]
     for {set code 0} {$code <= $f0_last} {incr code} {
         lappend control [filter::code_lines f0 7 $vdd $code] [filter::band_pass_lines f0plane$q_nominal $code $full_sweep]
     }
@@ -40,7 +44,7 @@ try {
     set half 0
     foreach q_code $f0_planes {
         if {$q_code == $q_nominal} continue
-        set control [list "option klu" [filter::code_lines q 5 $vdd $q_code]]
+        set control [list $options [filter::code_lines q 5 $vdd $q_code]]
         for {set code 0} {$code <= $f0_last} {incr code} {
             lappend control [filter::code_lines f0 7 $vdd $code] [filter::band_pass_lines f0plane$q_code $code [window [dict get $reference $code]]]
         }
