@@ -40,6 +40,6 @@ XRN2B n2b vss vss sky130_fd_pr__res_high_po_0p35 l=7.5 $ as XRN0
 XMBS vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about ib/5, If/10
 XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long diode drops vbp far enough below the mirror gate for the cascodes' Vds
 * Load the diode-side cascode sources to cancel the mirror lag
-XCSA vss sa vss vss sky130_fd_pr__nfet_01v8 w=6 l=2.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 120 fF; it delays the diode's own feedback, so da leads by about what its pole lags; gm peaks 30% near 70 MHz at this size, and more with a larger one
-XCSB vss sb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as XCSA, for db
+XCSA vss sa vss vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ about 240 fF; it delays the diode's own feedback, so da leads. At W 6 the lag of gm1 at f0 moved f0 by 2% across the Q codes; W 12 leaves 0.16 deg at 1.3 MHz (tt)
+XCSB vss sb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as XCSA, for db
 .ends ota

@@ -58,8 +58,8 @@ XMBS vbp bias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=1 ad=0.696 as=0.696 p
 XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the ota
 
 * Load the diode-side cascode sources to cancel the mirror lag
-XCSA vss sa vss vss sky130_fd_pr__nfet_01v8 w=6 l=2.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the ota
-XCSB vss sb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as the ota
+XCSA vss sa vss vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as the ota
+XCSB vss sb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as the ota
 
 * Estimate wire loads
 Cwda da vss 4f

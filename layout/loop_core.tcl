@@ -166,8 +166,8 @@ mos xm1b nfet_01v8_lvt 8 2 1 tail da inp
 
 # Lead capacitors on the diode-side cascode sources
 set cursor [expr {$cursor + 0.7}]
-mos xcsa nfet_01v8 6 2.5 1 vss vss sa
-mos xcsb nfet_01v8 6 2.5 1 vss vss sb
+mos xcsa nfet_01v8 12 2.5 2 vss vss sa
+mos xcsb nfet_01v8 12 2.5 2 vss vss sb
 
 # Close the substrate ring and tie it to vss
 set nmos_right [expr {$cursor + 0.7}]

@@ -60,6 +60,10 @@ test noise-roles-names "devices of the ota cell get the right roles" -body {
     lmap device {xm1 xm2 xmn0 xrn2a xmpa xmca xmc1 xmp2b xcsa xcsb xmt xmib xmbs xmbp} {measure::noise_role xdut.xcore.xota2 $device}
 } -result {pair pair nmos_mirror nmos_mirror pmos_mirror pmos_mirror pmos_mirror pmos_mirror pmos_mirror pmos_mirror tail_bias tail_bias tail_bias tail_bias}
 
+test noise-roles-segment "devices of an OTA4 segment and its gain decode get their roles" -body {
+    concat [lmap device {xm1 xmpoa xmcob xmcgbn xmnoc xrnod xmnsa xmt} {measure::noise_role xdut.xota4.xsegb $device}] [measure::noise_role xdut.xota4 xenb]
+} -result {pair pmos_mirror pmos_mirror pmos_mirror nmos_mirror nmos_mirror nmos_mirror tail_bias tail_bias}
+
 test noise-roles-outside "a device outside the OTAs has no OTA role" -body {
     measure::noise_role xdut.xbias xm1
 } -result outside

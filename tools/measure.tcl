@@ -207,12 +207,14 @@ proc measure::block_name {block} {
     return [string range [lindex [split $block .] end] 1 end]
 }
 
-# role of a device by its name in the ota cell
+# role of a device by its name in the ota cell, an OTA4 segment (ota_iv) or OTA4's gain decode
 proc measure::noise_role {block device} {
-    if {![string match xota* [lindex [split $block .] end]]} {
+    set owner [lindex [split $block .] end]
+    if {![string match xota* $owner] && ![string match xseg* $owner]} {
         return outside
     }
     switch -regexp -- [string tolower $device] {
+        {^xen} { return tail_bias }
         {^xm[12]$} { return pair }
         {^x(mn|rn)} { return nmos_mirror }
         {^xm[pc]} { return pmos_mirror }

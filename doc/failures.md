@@ -181,3 +181,24 @@ The f0 DAC kept the input mirror of attempt 1. In the Q DAC the resistor was cut
 
 ## Trim search out of memory
 A trim search runs 128 AC sweeps in one ngspice session, which held every sweep and grew to 3.6 GB. With the sign-off's benches running side by side and the plots on the same machine, the kernel killed one at tt, so bp_f0_trimmed had no value there. Each sweep is now destroyed once its peak and -3 dB points are printed, and the search peaks at 0.3 GB (bench `trim`, tt, code 29 as before).
+
+## Q fold at the top f0 codes, attempt 1: gm1 from three fixed slices
+gm1 was made of three `ota` slices that always share the Q DAC current, so each slice carries at most 0.95 If. At Q code 4 (Q 0.99 at tt, 1.06 at ss_cold, 0.94 at ff_hot, bench `bp` on a scratch copy) the low-pass THD at f0 code 31 fell to -37.98 dBc at ss_cold, past the -38 dBc limit (-40.15 at tt, -42.26 at ff_hot). At a quarter of OTA3's current density gm1 is less linear than gm3, and their distortion no longer cancels in the low-pass path. Not adopted.
+
+## Q fold at the top f0 codes, attempt 2: slices switched by the Q code (adopted)
+gm1 and gm5 are three `ota` slices each, switched in by the Q code: one for codes 0 to 7, two for 8 to 15, three for 16 to 31. The Q DAC law is unchanged, so no slice carries more than If (1.0 If at Q code 7, 0.81 If at 15, 0.95 If at 31), which lies inside the `ota` bench's gm sweep at every corner. At Q code 7 gm1 is one slice at If as before, so Q, THD and noise at the nominal codes are unchanged. Q falls at every step of the five Q planes at tt (1.93 to 0.35 at f0 code 0, bench `tune`). The slice steps move Q by 18% (code 7 to 8) and 11% (15 to 16).
+
+## Gain code with integer slices
+With gm4 built from whole `ota` slices at the current density of the gm1 slices, H = n1 / k is a ratio of slice counts. The -3 and +3 dB codes need 1.41 and 0.71 slices when gm1 is one slice (Q codes 0 to 7), and shifting the density instead moves H by up to 0.7 dB between the corners, since gm follows I to a power of 0.55 to 0.92. OTA4 was made of segments whose tails copy the gm1 slices (so gm4 follows gm1 at equal density for every Q code), with the feedback ratio set by mirror sub-units instead: F of 5 sub-units, with F = 20, 14, 10 and 7 for the four codes (-6.02, -2.92, 0 and +3.10 dB by design).
+
+## Q DAC at f0 code 127 and 1.62 V
+The Q DAC gave 20.6% less current than its law at Q code 31 and f0 code 127 at ff_hot_lowv (scratch copy of bench `dac` at that f0 code, crossings/crossings.toml). Its units (W 1.68, three L 20 devices) carry 1.1 uA there and need about 1.5 V of Vsg, which left the rail at 0.16 V and the output copies in triode. The units are now W 3.36 with two L 18 devices, about the same gate area at half the overdrive. The error there is 0.23%, and under 0.34% at every Q code at f0 codes 31 and 127 at tt and ff_hot_lowv (bench `dac`, which now sweeps the Q code at both f0 codes).
+
+## Operating points of the tuning plane
+Every AC sweep after a code change starts its operating point from scratch, and the whole filter needs gmin stepping each time, about 2.3 s. The 544 points of the tuning plane took 29 minutes a corner. With `option noopiter gminsteps=0` ngspice steps the sources up instead, in about 0.7 s, and f0 agrees within 0.01% (bench `tune` and a scratch deck of eight codes, tt). The tune bench and the trim search use it, and the plane now takes 4.5 minutes a corner in two runs side by side.
+
+## f0 across the Q codes, attempt 1
+With the Q-code slices, f0 moves by 0.98% (f0 code 0) to 1.99% (f0 code 127) across the Q codes at tt (bench `tune`), against 0.3%. f0 rises with gm1. The excess phase of gm1, about 1 deg at f0 on the drawn OTA, makes its damping current lead the ideal by gm1 sin(phi), which acts as a negative capacitance of gm1 phi / w0 on v1, so w0 rises by about phi / 2 for each gm of gm1 (about 0.8% over the Q range at f0 code 31). The output resistance on v2 adds a term gm1 g2 to w0^2 (about 0.5%). The shift grows with f0, as the phase does. The slices themselves add 0.17% (code 7 to 8) and 0.21% (15 to 16), in line with their gm steps. Listed in signoff/pending.
+
+## f0 across the Q codes, attempt 2: larger lead capacitors (adopted)
+The lead capacitors on the diode-side cascode sources (XCSA, XCSB) were doubled to W 12 / L 2.5, two fingers. The `ota` bench's phase lag at 1.3 MHz fell from 0.58 to 0.16 deg at tt and from 1.10 to 0.23 deg at ff_hot (schematic), and f0 now moves by 0.41% (f0 code 0) to 1.36% (f0 code 127) across the Q codes at tt (bench `tune`, extracted loop), against 0.98% to 1.99% before. The notch deepened from 35.3 to 45.2 dB and the low-pass THD at ss_cold improved from -39.3 to -40.2 dBc. W 18 gave 0.45% to 0.86%, but its lead overshoots at the low codes (f0 code 0 worst) and the band-pass and band-stop benches found different supply currents at the same codes (254 and 227 uA), so it was not taken. As a single finger of W 12 the capacitor ran into the OTA's substrate ring, so it is drawn as two fingers of 6 um. The row f0_q_shift is still missed.
