@@ -4,7 +4,7 @@ CONFIGS := signoff/shiquad.toml signoff/loop_core.toml
 CORNERS := tt,ss_cold,ff_hot
 SIM := signoff sim signoff/shiquad.toml
 
-.PHONY: all system test unit signoff logic corners review crossings settle layout mim plot plots dacs ota-drawn model flow gates clean
+.PHONY: all system test unit signoff logic corners dr review crossings settle layout mim plot plots dacs ota-drawn model flow gates clean
 
 LAYOUT := build/layout/loop_core.gds
 MODEL := build/model/shiquad.osdi
@@ -51,7 +51,12 @@ gates:
 # every bench at every corner, recorded under runs/
 corners: $(LAYOUT)
 	mkdir -p runs
-	$(SIM) bp bs thd noise stab modes trim tune startup ota dac offset decoder --corner $(CORNERS) | tee runs/corners.txt
+	$(SIM) bp bs thd noise stab modes gains trim tune startup ota dac offset decoder --corner $(CORNERS) | tee runs/corners.txt
+
+# dynamic range and figure of merit at the three corners, which no row gates
+dr: $(LAYOUT)
+	mkdir -p runs
+	$(SIM) dr --corner $(CORNERS) | tee runs/dr.txt
 
 # the runs that cover the findings of the plan's design review
 review: $(LAYOUT)
