@@ -56,7 +56,7 @@ proc plots::data_noise {header dir} {
 
 # OTA4 tail and master current through the supply ramp at f0 code 31
 proc plots::data_startup {header dir} {
-    set device "@m.xdut.xota4.xmt.msky130_fd_pr__nfet_01v8\[id\]"
+    set device "@m.xdut.xota4.xsega.xmt.msky130_fd_pr__nfet_01v8\[id\]"
     set control [join [list \
         "save i(vmaster) $device" \
         "tran 10n 30u" \
