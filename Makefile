@@ -64,7 +64,8 @@ crossings:
 	( signoff sim crossings/crossings.toml ota dac decoder loop startup bp tune --corner ss_lowrc,ff_highrc,ff_hot_lowv ; \
 	  $(SIM) ota dac decoder loop startup bp --corner ss_cold --at vdd=1.98 ) | tee runs/crossings.txt
 
-# tone settling after f0 code and mode steps, one corner at a time with its run time
+# tone settling after f0, Q, gain and mode steps, one corner at a time with its run time
+# The summary line of signoff sim is cut short, so every step's figures are copied from the run's log.
 settle: layout
 	mkdir -p runs
 	@rm -f runs/settle.txt; \
@@ -72,8 +73,9 @@ settle: layout
 	  start=$$(date +%s); \
 	  { $(SIM) settle --corner $$corner -j 1 --out build/signoff/settle.$$corner || echo "settle $$corner: signoff sim failed"; } 2>&1 | tee -a runs/settle.txt; \
 	  echo "settle $$corner: run time $$(( $$(date +%s) - start )) s" | tee -a runs/settle.txt; \
+	  grep -E "^(tone|settle)_" build/signoff/settle.$$corner/spec/settle/$$corner/run.log | sed "s/^/settle $$corner: /" | tee -a runs/settle.txt; \
 	done
-	@test "$$(grep -c 'settle_us=' runs/settle.txt)" -eq 3 || { echo "settle: a corner printed no settle_us"; exit 1; }
+	@test "$$(grep -c ': settle_us = ' runs/settle.txt)" -eq 3 || { echo "settle: a corner printed no settle_us"; exit 1; }
 
 # loop_core drawn by the Magic script, GDS under build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -46,7 +46,7 @@ You need ngspice 45, Tcl 8.6 with tcltest, Magic, KLayout with its Python module
 | `make flow` | takes the control logic through the OpenROAD flow into build/flow and times it |
 | `make gates` | types the routed control logic out as cells/shiquad_ctrl_gates.spice, after `make flow` |
 | `make corners` | every analog bench at every corner, recorded in runs/corners.txt |
-| `make settle` | tone settling after f0 code and mode steps at the three corners, recorded in runs/settle.txt |
+| `make settle` | tone settling after f0, Q, gain and mode steps at the three corners, recorded in runs/settle.txt |
 | `make review` | the runs that cover the design review's findings, recorded in runs/review.txt |
 | `make crossings` | the block benches at the crossings of passives against transistors (crossings/crossings.toml) and of supply against temperature, recorded in runs/crossings.txt |
 | `make ota-drawn` | the OTA's phase from its extracted layout and from its schematic, recorded in runs/ota_drawn.txt |
