@@ -97,9 +97,100 @@ test model-ota-missing "an OTA result without its HD3 line fails" -body {
         lappend lines "otagain $current [expr {4 * $current}] [expr {30 * $current}] [expr {60 * $current}] 1.0 1.0" \
             "otanoise $current 5e-8 2.5e-8" "otarout $current 1.6e6 0.8e6"
     }
-    lappend lines "otacap 7e-15 1.6e-14 1.07e-13"
+    lappend lines "otacap 7e-15 1.6e-14 1.07e-13" "otaoff 5.4e-15 4.8e-14"
     model::fit_ota [join $lines \n] 27
 } -returnCodes error -match glob -result {*no otahd3 lines*}
+
+test model-ota-off-missing "an OTA result without its off-slice capacitances fails" -body {
+    set lines {}
+    foreach current $model::currents {
+        lappend lines "otagain $current [expr {4 * $current}] [expr {30 * $current}] [expr {60 * $current}] 1.0 1.0" \
+            "otanoise $current 5e-8 2.5e-8" "otarout $current 1.6e6 0.8e6"
+    }
+    lappend lines "otacap 7e-15 1.6e-14 1.07e-13" "otahd3 -40"
+    model::fit_ota [join $lines \n] 27
+} -returnCodes error -match glob -result {*no otaoff lines*}
+
+# make OTA4 gain-code lines from F/5, the output resistance at F/5 = 1 and a pole
+proc iv_lines {ratios rout pole} {
+    set lines {}
+    set code 0
+    foreach ratio $ratios {
+        set lag [expr {atan(1.3e6 / $pole) * 180 / acos(-1)}]
+        lappend lines "ivgain $code $ratio $lag [expr {$rout / $ratio}]"
+        incr code
+    }
+    lappend lines "ivcap 8.3e-14" "ivswitch 1450"
+    return $lines
+}
+
+test model-iv-known "F/5 of each gain code, rout4, pole4 and the switch come back" -body {
+    lassign [model::fit_iv [join [iv_lines {4.0 2.8 2.0 1.4} 1.7e6 100e6] \n]] parameters side
+    list [dict get $parameters fb_ratio_0] [dict get $parameters fb_ratio_3] \
+        [format %.4f [expr {[dict get $parameters rout4] / 1e6}]] [format %.3f [expr {[dict get $parameters pole4] / 1e6}]] \
+        [dict get $parameters rsel] [dict get $side cout_iv]
+} -result {4.0 1.4 1.7000 100.000 1450 8.3e-14}
+
+test model-iv-order "gain-code lines in either order give the same fit" -body {
+    set lines [iv_lines {3.98 2.79 1.99 1.39} 1.69e6 95e6]
+    set up [lindex [model::fit_iv [join $lines \n]] 0]
+    set down [lindex [model::fit_iv [join [lreverse $lines] \n]] 0]
+    list [expr {[dict get $up fb_ratio_1] == [dict get $down fb_ratio_1]}] [near [dict get $up rout4] [dict get $down rout4] 1e-12] \
+        [near [dict get $up pole4] [dict get $down pole4] 1e-12] [near [dict get $up rout4] 1.69e6 1e-9]
+} -result {1 1 1 1}
+
+test model-iv-missing "a gain code left out fails" -body {
+    model::fit_iv [join [lreplace [iv_lines {4.0 2.8 2.0 1.4} 1.7e6 100e6] 1 1] \n]
+} -returnCodes error -match glob -result {*3 ivgain lines, not 4*}
+
+test model-iv-twice "a gain code given twice fails" -body {
+    set lines [iv_lines {4.0 2.8 2.0 1.4} 1.7e6 100e6]
+    lset lines 2 [string map {"ivgain 2 " "ivgain 1 "} [lindex $lines 2]]
+    model::fit_iv [join $lines \n]
+} -returnCodes error -match glob -result {*gain code 1 twice*}
+
+test model-iv-unknown "a gain code outside 0 to 3 fails" -body {
+    set lines [iv_lines {4.0 2.8 2.0 1.4} 1.7e6 100e6]
+    lset lines 3 [string map {"ivgain 3 " "ivgain 4 "} [lindex $lines 3]]
+    model::fit_iv [join $lines \n]
+} -returnCodes error -match glob -result {*no gain code 4*}
+
+test model-iv-garbled "a short, non-numeric or negative gain-code line, or a missing switch or capacitance line, fails" -body {
+    set lines [iv_lines {4.0 2.8 2.0 1.4} 1.7e6 100e6]
+    list [catch {model::fit_iv [join [lreplace $lines 0 0 "ivgain 0 4.0 0.7"] \n]}] \
+        [catch {model::fit_iv [join [lreplace $lines 0 0 "ivgain 0 nan 0.7 4e5"] \n]}] \
+        [catch {model::fit_iv [join [lreplace $lines 0 0 "ivgain 0 -4.0 0.7 4e5"] \n]}] \
+        [catch {model::fit_iv [join [lrange $lines 0 end-1] \n]}] [catch {model::fit_iv [join [lreplace $lines end-1 end-1] \n]}]
+} -result {1 1 1 1 1}
+
+test model-gain-control "low-pass mode, then each gain code on the pins at each Q code" -body {
+    set lines [split [model::gain_control 1.8 1e5 {7 31}] \n]
+    set code2 [lsearch -exact $lines "echo lpgain 7 2 \$&gain"]
+    list [llength [lsearch -all -glob $lines "echo lpgain *"]] [lrange $lines $code2-4 $code2-3] \
+        [lsearch -exact $lines "alter vmode_0n dc = 1.8"] [expr {[lsearch -exact $lines "ac lin 1 100000 100000"] > 0}]
+} -result {8 {{alter vg_1n dc = 0} {alter vg_0n dc = 1.8}} 9 1}
+
+test model-gain-points "gain lines by Q code and gain code" -body {
+    set points [model::gain_points "lpgain 7 0 -6.1\nlpgain 7 2 -0.05\nlpgain 31 2 -0.1"]
+    list [dict get $points 7 0] [dict get $points 7 2] [dict get $points 31 2]
+} -result {-6.1 -0.05 -0.1}
+
+test model-gain-points-twice "a gain line given twice fails" -body {
+    model::gain_points "lpgain 7 0 -6.1\nlpgain 7 0 -6.0"
+} -returnCodes error -match glob -result {*twice*}
+
+test model-gain-error-worst "the worst gain difference wins in either order" -body {
+    set transistor {0 -6.10 1 -3.00 2 -0.05 3 3.00}
+    set model {0 -6.05 1 -3.02 2 -0.02 3 3.12}
+    list [format %.3f [model::gain_error $transistor $model]] \
+        [format %.3f [model::gain_error [dict create 3 3.00 2 -0.05 1 -3.00 0 -6.10] [dict create 3 3.12 2 -0.02 1 -3.02 0 -6.05]]] \
+        [format %.3f [model::gain_error {0 -6.0 1 -3.0} {0 -6.3 1 -3.1}]] \
+        [format %.3f [model::gain_error {1 -3.0 0 -6.0} {1 -3.1 0 -6.3}]]
+} -result {0.120 0.120 0.300 0.300}
+
+test model-gain-error-missing "a gain code that the model lacks fails" -body {
+    model::gain_error {0 -6.0 3 3.0} {0 -6.0}
+} -returnCodes error -match glob -result {*no gain at gain code 3*}
 
 test model-f0-error-worst "the worst f0 error wins in either order" -body {
     set transistor {15 {0.8e6 1.0 1.0} 31 {1.0e6 1.0 1.0}}

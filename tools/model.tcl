@@ -14,6 +14,9 @@ namespace eval model {
     variable units 12
     variable compare_codes {15 31 63}
     variable q_nominal 7
+    variable q_slices 31
+    variable gain_codes {0 1 2 3}
+    variable iv_lag_frequency 1.3e6
     variable hd3_amplitude 0.05
     variable sweep "ac dec 200 5k 20meg"
 }
@@ -81,6 +84,19 @@ alter vinn acmag = 1
 ac lin 1 1meg 1meg
 let cin = abs(imag(i(vinn)))/(2*pi*1e6)
 echo "otacap $c1_text $c2_text $&cin"
+alterparam ibias = 0
+reset
+alter vo1 acmag = 0
+alter vinn acmag = 1
+ac lin 1 1meg 1meg
+let cin_off = abs(imag(i(vinn)))/(2*pi*1e6)
+set cin_off_text = "$&cin_off"
+alter vinn acmag = 0
+alter vo1 acmag = 1
+ac lin 1 1meg 1meg
+let c1_off = abs(imag(i(vo1)))/(2*pi*1e6)
+echo "otaoff $&c1_off $cin_off_text"
+alterparam ibias = @I
 alterparam acin = 1
 alterparam acout = 0
 alterparam vdiff = @A
@@ -110,8 +126,8 @@ proc model::dac_control {vdd} {
         for {set code 0} {$code < $codes} {incr code} {
             lappend lines [bit_lines $source $bits $vdd $code] op
             if {$tag eq "dacf0"} {
-                lappend lines "let currents = vector(5)" "let currents\[0\] = i(vmref)" "let currents\[1\] = i(vl2)" \
-                    "let currents\[2\] = i(vl3)" "let currents\[3\] = i(vl4)" "let currents\[4\] = i(vmq)"
+                lappend lines "let currents = vector(4)" "let currents\[0\] = i(vmref)" "let currents\[1\] = i(vl2)" \
+                    "let currents\[2\] = i(vl3)" "let currents\[3\] = i(vmq)"
             } else {
                 lappend lines "let currents = vector(3)" "let currents\[0\] = i(vmq)" "let currents\[1\] = i(vl1)" \
                     "let currents\[2\] = i(vl5)"
@@ -141,6 +157,7 @@ proc model::fit_ota {log temp} {
     set noises [fit::rows $log otanoise 3 $count]
     set routs [fit::rows $log otarout 3 $count]
     lassign [lindex [fit::rows $log otacap 3 1] 0] cout1 cout2 cin
+    lassign [lindex [fit::rows $log otaoff 2 1] 0] cout1_off cin_off
     set hd3 [lindex [fit::rows $log otahd3 1 1] 0 0]
     set ut [fit::thermal_voltage $temp]
 
@@ -190,20 +207,21 @@ proc model::fit_ota {log temp} {
         inom $nominal rout1 $rout1 rout1_exponent [expr {-$rout1_slope}] \
         rout2 $rout2 rout2_exponent [expr {-$rout2_slope}] pole $pole pole_exponent $pole_exponent \
         cubic [fit::cubic $hd3 $hd3_amplitude] gamma $gamma flicker $flicker]
-    set side [dict create gm_fit_rms_pct [expr {$rms * 100}] cout1 $cout1 cout2 $cout2 cin $cin hd3_dbc $hd3]
+    set side [dict create gm_fit_rms_pct [expr {$rms * 100}] cout1 $cout1 cout2 $cout2 cin $cin \
+        cout1_off $cout1_off cin_off $cin_off hd3_dbc $hd3]
     return [list $parameters $side]
 }
 
 # fit both DAC laws, each copy against its input current
 proc model::fit_dacs {log} {
-    set f0_rows [fit::rows $log dacf0 6 128]
+    set f0_rows [fit::rows $log dacf0 5 128]
     set q_rows [fit::rows $log dacq 4 32]
     set parameters [dict create]
 
     # reference current at the nominal code, which the f0 laws scale
     set iref [expr {abs([lindex $f0_rows 31 1])}]
     dict set parameters iref $iref
-    foreach column {2 3 4 5} copy {2 3 4 q} {
+    foreach column {2 3 4} copy {2 3 q} {
         lassign [fit::line [lmap row $f0_rows {list [lindex $row 0] [expr {abs([lindex $row $column]) / $iref}]}]] offset slope
         dict set parameters f0_offset_$copy $offset
         dict set parameters f0_slope_$copy $slope
@@ -216,6 +234,83 @@ proc model::fit_dacs {log} {
     return $parameters
 }
 
+# step OTA4 over its gain codes at the nominal slice current
+proc model::iv_control {} {
+    variable gain_codes
+    variable nominal
+    variable iv_lag_frequency
+    set lines [list "alterparam ibias = $nominal"]
+    foreach code $gain_codes {
+        lappend lines [string map [list @G $code @F $iv_lag_frequency] {
+alterparam gcode = @G
+alterparam acin = 1
+alterparam acout = 0
+reset
+op
+ac lin 1 1k 1k
+let g4 = i(vo4)
+let g1 = i(vv1)
+set low = $curplot
+ac lin 1 @F @F
+let ratio = abs({$low}.g4)/abs({$low}.g1)
+let lag = (cph({$low}.g4) - cph(i(vo4)))*180/pi
+set ratio_text = "$&ratio"
+set lag_text = "$&lag"
+alterparam acin = 0
+alterparam acout = 1
+reset
+ac lin 1 1k 1k
+let rout = 1/abs(real(i(vo4)))
+echo "ivgain @G $ratio_text $lag_text $&rout"}]
+    }
+
+    # take the output capacitance at the reset code, and the on-resistance of the t3 switch
+    lappend lines {
+alterparam gcode = 2
+reset
+ac lin 1 1meg 1meg
+let cout = abs(imag(i(vo4)))/(2*pi*1e6)
+echo "ivcap $&cout"
+alterparam acout = 0
+alterparam actap = 1
+reset
+ac lin 1 1k 1k
+let switch = abs(real(v(st3)))
+echo "ivswitch $&switch"}
+    return [join $lines \n]
+}
+
+# fit OTA4 from its gain-code steps: F/5 of each code, output resistance at F/5 = 1, excess-phase pole,
+# and the tap switch's on-resistance
+proc model::fit_iv {log} {
+    variable gain_codes
+    variable iv_lag_frequency
+    set rows [fit::rows $log ivgain 4 [llength $gain_codes]]
+    set cout [lindex [fit::rows $log ivcap 1 1] 0 0]
+    set switch [lindex [fit::rows $log ivswitch 1 1] 0 0]
+    set parameters [dict create rsel $switch]
+    set routs {}
+    set poles {}
+    foreach row $rows {
+        lassign $row code ratio lag rout
+        if {$code ni $gain_codes} {
+            error "OTA4 result has no gain code $code"
+        }
+        if {[dict exists $parameters fb_ratio_$code]} {
+            error "OTA4 result holds gain code $code twice"
+        }
+        if {$ratio <= 0 || $rout <= 0} {
+            error "OTA4 at gain code $code has no positive feedback ratio and output resistance"
+        }
+        dict set parameters fb_ratio_$code $ratio
+        lappend routs [expr {$rout * $ratio}]
+        lappend poles [fit::pole $lag $iv_lag_frequency]
+    }
+    dict set parameters rout4 [expr {[tcl::mathop::+ {*}$routs] / [llength $routs]}]
+    dict set parameters pole4 [expr {[tcl::mathop::+ {*}$poles] / [llength $poles]}]
+    return [list $parameters [dict create cout_iv $cout]]
+}
+
 # write the fitted model as the shiquad subcircuit
 proc model::netlist {path parameters corner} {
     set lines [list "* Shiquad model fitted at corner $corner, written by tools/model.tcl" \
@@ -223,8 +318,8 @@ proc model::netlist {path parameters corner} {
     dict for {name value} $parameters {
         lappend lines "+ $name=[format %.6g $value]"
     }
-    lappend lines ".subckt shiquad vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss" \
-        "nmodel vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss shiquad_fit" \
+    lappend lines ".subckt shiquad vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 g_1 g_0 vdd vss" \
+        "nmodel vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 g_1 g_0 vdd vss shiquad_fit" \
         ".ends shiquad"
     filter::spill $path [join $lines \n]
 }
@@ -325,12 +420,63 @@ proc model::delay_control {vdd f0_code q_code stop} {
         "end"] \n]
 }
 
+# low-pass gain in dB at one frequency over the Q and gain codes, as "lpgain QCODE GAINCODE DB" lines
+proc model::gain_control {vdd frequency q_codes} {
+    variable gain_codes
+    set lines [list [filter::code_lines f0 7 $vdd $filter::nominal_code] \
+        "alter vmode_2n dc = $vdd" "alter vmode_1n dc = $vdd" "alter vmode_0n dc = $vdd"]
+    foreach q_code $q_codes {
+        lappend lines [filter::code_lines q 5 $vdd $q_code]
+        foreach code $gain_codes {
+            lappend lines [filter::code_lines g 2 $vdd $code] \
+                "ac lin 1 [format %.6g $frequency] [format %.6g $frequency]" \
+                "let gain = db(v(vout))" \
+                "echo lpgain $q_code $code \$&gain" \
+                "destroy all"
+        }
+    }
+    return [join $lines \n]
+}
+
+# read "lpgain QCODE GAINCODE DB" lines into a dict Q code -> gain code -> dB
+proc model::gain_points {text} {
+    set points [dict create]
+    foreach row [fit::rows $text lpgain 3] {
+        lassign $row q_code code gain
+        if {[dict exists $points $q_code $code]} {
+            error "the gain sweep holds Q code $q_code and gain code $code twice"
+        }
+        dict set points $q_code $code $gain
+    }
+    return $points
+}
+
+# largest gain difference of the model against the transistors, in dB, from gain code -> dB
+proc model::gain_error {transistor model} {
+    set worst ""
+    dict for {code gain} $transistor {
+        if {![dict exists $model $code]} {
+            error "the model has no gain at gain code $code"
+        }
+        set error [expr {abs([dict get $model $code] - $gain)}]
+        if {$worst eq "" || $error > $worst} {
+            set worst $error
+        }
+    }
+    if {$worst eq ""} {
+        error "no gain codes to compare"
+    }
+    return $worst
+}
+
 proc model::run {} {
     global env
     variable root
     variable units
     variable compare_codes
     variable q_nominal
+    variable q_slices
+    variable gain_codes
     variable sweep
     set header [filter::slurp $env(SIGNOFF_HEADER)]
     set vdd $env(SIGNOFF_VDD)
@@ -345,6 +491,8 @@ proc model::run {} {
     lassign [fit_ota [filter::simulate ota [filter::deck benches/ota.sp $header {} [ota_control]]] $temp] ota side
     puts stderr "model: bias and both DACs over their codes"
     set dacs [fit_dacs [filter::simulate dacs [filter::deck benches/dac.sp $header {} [dac_control $vdd]]]]
+    puts stderr "model: OTA4 over its gain codes"
+    lassign [fit_iv [filter::simulate iv [filter::deck benches/iv.sp $header {} [iv_control]]]] iv iv_side
 
     # add the wiring of the loop and of the output to the capacitors
     set loop_wires [fit::net_caps [filter::slurp $env(SIGNOFF_NETLIST)] loop_core {v1 v2}]
@@ -352,10 +500,17 @@ proc model::run {} {
     set core_wires [fit::net_caps $top shiquad_core {vout t2}]
     set top_wires [fit::net_caps $top shiquad {vout}]
     dict with side {}
-    set c1 [expr {$units * $unit + [dict get $loop_wires v1] + 2 * $cout1 + 3 * $cin}]
+    dict with iv_side {}
+
+    # C1 holds OTA1's first slice and OTA3 live, and two gm1 slices and three OTA5 slices off
+    set c1 [expr {$units * $unit + [dict get $loop_wires v1] + 2 * $cout1 + 2 * $cin + 2 * $cout1_off + 5 * $cin_off}]
     set c2 [expr {$units * $unit + [dict get $loop_wires v2] + $cout1 + $cin}]
-    set cout [expr {2 * $cout2 + $cin + [dict get $core_wires vout] + [dict get $core_wires t2] + [dict get $top_wires vout]}]
-    set parameters [dict merge $dacs $ota [dict create c1 $c1 c2 $c2 cout $cout]]
+    set cin_live [expr {max(0.0, $cin - $cin_off)}]
+    set cout_live [expr {max(0.0, $cout1 - $cout1_off)}]
+
+    # vout holds one tap, OTA4's output with the selector, and OTA4's three segment inputs, one of them live
+    set cout [expr {$cout2 + $cout_iv + $cin + 2 * $cin_off + [dict get $core_wires vout] + [dict get $core_wires t2] + [dict get $top_wires vout]}]
+    set parameters [dict merge $dacs $ota $iv [dict create c1 $c1 c2 $c2 cout $cout cin_live $cin_live cout_live $cout_live]]
     puts stderr "model: C1 [format %.3f [expr {$c1 * 1e12}]] pF, C2 [format %.3f [expr {$c2 * 1e12}]] pF"
 
     # compile the model and write its netlist
@@ -376,6 +531,25 @@ proc model::run {} {
     }
     dict set figures q_transistor [format %.4f [lindex [dict get $transistor 31] 1]]
     dict set figures q_model [format %.4f [lindex [dict get $model 31] 1]]
+
+    # compare the low-pass gain at f0/10 over the gain codes, at one and at three slices
+    set frequency [expr {[lindex [dict get $transistor 31] 0] / 10}]
+    puts stderr "model: low-pass gain at [format %.1f [expr {$frequency / 1e3}]] kHz over gain codes $gain_codes, Q codes $q_nominal and $q_slices"
+    set control [gain_control $vdd $frequency [list $q_nominal $q_slices]]
+    set gains_transistor [gain_points [filter::simulate gain_transistor [filter::deck benches/bp.sp $header {} $control]]]
+    set text [with_osdi [filter::deck benches/bp.sp $header {} $control [list $netlist]] $osdi]
+    set gains_model [gain_points [filter::simulate gain_model $text]]
+    set gain_err [gain_error [dict get $gains_transistor $q_nominal] [dict get $gains_model $q_nominal]]
+    set gain_err_slices [gain_error [dict get $gains_transistor $q_slices] [dict get $gains_model $q_slices]]
+    foreach code $gain_codes {
+        set transistor_gain [dict get $gains_transistor $q_nominal $code]
+        set model_gain [dict get $gains_model $q_nominal $code]
+        dict set figures gain_g${code}_transistor_db [format %.3f $transistor_gain]
+        dict set figures gain_g${code}_model_db [format %.3f $model_gain]
+        dict set figures gain_g${code}_diff_db [format %.3f [expr {$model_gain - $transistor_gain}]]
+    }
+    dict set figures gain_err_db [format %.3f $gain_err]
+    dict set figures gain_q${q_slices}_err_db [format %.3f $gain_err_slices]
 
     # compare noise and THD at the nominal codes
     foreach {bench figure suffix} {noise vn_uvrms uvrms thd thd_dbc dbc} {
@@ -428,6 +602,13 @@ proc model::run {} {
     dict set figures fit_c2_pf [format %.4f [expr {$c2 * 1e12}]]
     dict set figures fit_pole_mhz [format %.3f [expr {[dict get $ota pole] / 1e6}]]
     dict set figures fit_rout1_mohm [format %.3f [expr {[dict get $ota rout1] / 1e6}]]
+    foreach code $gain_codes {
+        dict set figures fit_fb_ratio_g$code [format %.4f [dict get $iv fb_ratio_$code]]
+    }
+    dict set figures fit_rout4_mohm [format %.3f [expr {[dict get $iv rout4] / 1e6}]]
+    dict set figures fit_pole4_mhz [format %.3f [expr {[dict get $iv pole4] / 1e6}]]
+    dict set figures fit_rsel_kohm [format %.3f [expr {[dict get $iv rsel] / 1e3}]]
+    dict set figures fit_cin_live_ff [format %.2f [expr {$cin_live * 1e15}]]
     return $figures
 }
 

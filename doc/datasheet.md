@@ -208,38 +208,77 @@ In low-pass mode OTA3's tap and OTA4 reach vout unfiltered up to the output pole
 
 ## Behavioural model
 
-model/shiquad.va is a Verilog-A model of the whole filter with the pins of `shiquad`, compiled by OpenVAF. It writes the loop equations above with each OTA's transconductance as the EKV interpolation `gm(I) = 2 I / (n UT (1 + sqrt(1 + 4 I / Ispec)))`, the DAC laws of each current copy, the out1 and out2 output resistances, the excess phase as one pole per OTA, the capacitance at vout, white and flicker input noise, and a cubic term for the third harmonic. It reads a code pin as a one above vdd/2.
+model/shiquad.va is a Verilog-A model of the whole filter with the pins of `shiquad`, gain pins g_1 and g_0 included, compiled by OpenVAF. It writes the loop equations above with each OTA's transconductance as the EKV interpolation `gm(I) = 2 I / (n UT (1 + sqrt(1 + 4 I / Ispec)))`, and reads a code pin as a one above vdd/2.
 
-The bench `model` (tools/model.tcl) fits the parameters at each corner from block simulations: one OTA at 13 bias currents from 1 to 16 uA (the EKV fit uses 1.4 to 8 uA, where the f0 codes put the loop OTAs), the bias and both DACs over every code, and one MIM unit. C1 and C2 are 12 MIM units each plus the wiring that the extraction of loop_core adds to v1 and v2 and the OTAs' terminal capacitances. The bench compiles the model in its run folder and simulates it beside the transistor filter.
+gm1 is built from n1 = 1 + (q_3 or q_4) + q_4 live slices, which share the Q DAC current `Iq = If (code + 6)/13`, so the model writes `gm1 = n1 gm(Iq / n1)`. OTA5 has the same slices and is fed in all-pass only, so gm5 is zero in every other mode. OTA4's input pair has one segment on each live gm1 slice, so its pair transconductance is `gm4 = n1 gm(Iq / n1)`. Each tap delivers 2 gm of its OTA, and OTA4 closes the output loop through a feedback mirror of F/5 of gm4, so the gain H of every mode is
 
-The table gives the bench's figures from the CI run of the final commit (`signoff run signoff/shiquad.toml`, bench `model`). The transistor filter has the extracted loop and the other blocks on their schematics. Noise and THD are those of the noise and THD benches at f0 code 31, and are information only.
+`H = 2 gm1 / ((F/5) gm4)`, which is `10 / F` with the drawn mirror ratios.
+
+The low-pass gain at DC is -H, the high-pass gain at high frequency and the band-stop gain away from f0 are H, the all-pass magnitude is H, and the band-pass peak is Q H.
+
+| Gain code (g_1 g_0) | F | H nominal |
+|---|---|---|
+| 0 | 20 | -6.02 dB |
+| 1 | 14 | -2.92 dB |
+| 2 (reset) | 10 | 0 dB |
+| 3 | 7 | +3.10 dB |
+
+The model also carries the DAC laws of each current copy, the out1 and out2 output resistances, the on-resistance of the tap switch, the excess phase as one pole per OTA, the capacitance that each live slice adds to v1 and vout, white and flicker input noise of each OTA, and a cubic term for the third harmonic. Noise and the cubic term follow each slice's own current, with the slices of an OTA in parallel.
+
+### Fitting
+
+The bench `model` (tools/model.tcl) fits every parameter at the corner that it runs, from block simulations at that corner:
+
+| Block run | Deck | What the model takes from it |
+|---|---|---|
+| one OTA at 13 bias currents from 1 to 16 uA, then unbiased | benches/ota.sp | tail mirror ratio, n and Ispec (fitted from 1.4 to 8 uA, where the codes put the slices), out2 share, output resistances, excess-phase pole, white and flicker noise, HD3, and the terminal capacitances of a live and an off slice |
+| bias and both DACs over every code | benches/dac.sp | reference current and the law of each current copy |
+| OTA4 over gain codes 0 to 3 at 4 uA | benches/iv.sp | F/5 of each gain code, OTA4's output resistance and excess-phase pole, the capacitance at vout and the tap switch's on-resistance |
+| one MIM unit | benches/mim.sp | unit capacitance |
+
+In the OTA4 run, iv_converter sits on the ib1 node of the extracted loop_core, as in the filter, and F/5 is its feedback transconductance against OTA1's out1 on the same node. The fitted F/5 therefore also carries the mismatch between OTA4's tail and the drawn OTA1's, which moves it by +1.0% at ss_cold and -0.7% at ff_hot against an OTA on its schematic, and not at tt. C1 and C2 are 12 MIM units each plus the wiring that the extraction of loop_core adds to v1 and v2 and the OTAs' terminal capacitances. C1 is taken with the first gm1 slice live and the other two gm1 slices and the three OTA5 slices off, and the model adds the difference for each slice that the Q code or the all-pass mode turns on. The bench compiles the model in its run folder and simulates it beside the transistor filter.
+
+### Agreement
+
+The table gives the bench's figures from `signoff sim signoff/shiquad.toml model --corner CORNER` on the final commit, one corner at a time. The transistor filter has the extracted loop and the other blocks on their schematics. The gains are those of the low-pass at f0/10, with f0 taken from the transistors at f0 code 31 and Q code 7. Noise and THD are those of the noise and THD decks at f0 code 31, and are information only.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| f0 at code 15, transistors / model | 0.824 / 0.821 MHz | 0.605 / 0.607 MHz | 1.115 / 1.105 MHz |
-| f0 at code 31, transistors / model | 1.021 / 1.015 MHz | 0.764 / 0.764 MHz | 1.359 / 1.351 MHz |
-| f0 at code 63, transistors / model | 1.355 / 1.352 MHz | 1.047 / 1.044 MHz | 1.759 / 1.773 MHz |
-| worst f0 error (row model_f0_agreement, limit 3%) | 0.55% | 0.30% | 0.87% |
-| Q at code 31, transistors / model | 1.018 / 1.000 | 1.013 / 0.995 | 1.025 / 1.006 |
-| LP noise, transistors / model | 100 / 103 uVrms | 87 / 90 uVrms | 111 / 113 uVrms |
-| LP THD, transistors / model | -46.7 / -54.9 dBc | -39.3 / -44.7 dBc | -50.3 / -64.0 dBc |
-| fitted n, Ispec | 1.41, 7.99 uA | 1.69, 10.4 uA | 1.27, 7.37 uA |
-| C1, C2 (12 MIM units, wiring, OTA terminals) | 21.7, 21.4 pF | 24.2, 23.9 pF | 19.4, 19.1 pF |
+| f0 at code 15, transistors / model | 0.822 / 0.819 MHz | 0.603 / 0.606 MHz | 1.110 / 1.101 MHz |
+| f0 at code 31, transistors / model | 1.018 / 1.012 MHz | 0.762 / 0.763 MHz | 1.353 / 1.345 MHz |
+| f0 at code 63, transistors / model | 1.352 / 1.347 MHz | 1.044 / 1.041 MHz | 1.752 / 1.764 MHz |
+| worst f0 error (row model_f0_agreement, limit 3%) | 0.52% | 0.58% | 0.85% |
+| Q at f0 code 31, transistors / model | 1.018 / 1.009 | 1.014 / 1.007 | 1.026 / 1.014 |
+| LP gain at gain code 0, transistors / model (difference) | -6.071 / -6.070 dB (+0.001) | -6.263 / -6.239 dB (+0.024) | -6.005 / -5.995 dB (+0.009) |
+| LP gain at gain code 1, transistors / model (difference) | -2.989 / -2.988 dB (+0.001) | -3.187 / -3.159 dB (+0.028) | -2.924 / -2.916 dB (+0.009) |
+| LP gain at gain code 2, transistors / model (difference) | -0.053 / -0.054 dB (-0.001) | -0.259 / -0.233 dB (+0.026) | 0.017 / 0.027 dB (+0.010) |
+| LP gain at gain code 3, transistors / model (difference) | 3.062 / 3.059 dB (-0.003) | 2.825 / 2.847 dB (+0.022) | 3.159 / 3.169 dB (+0.010) |
+| worst gain difference at Q code 7 and at Q code 31 | 0.003, 0.007 dB | 0.028, 0.034 dB | 0.010, 0.047 dB |
+| LP noise, transistors / model | 100 / 103 uVrms | 87 / 89 uVrms | 111 / 113 uVrms |
+| LP THD, transistors / model | -48.3 / -55.1 dBc | -40.2 / -45.0 dBc | -53.5 / -63.2 dBc |
+| fitted n, Ispec | 1.41, 7.99 uA | 1.69, 10.36 uA | 1.27, 7.37 uA |
+| fitted F/5 at gain codes 0, 1, 2, 3 | 3.993, 2.797, 1.993, 1.390 | 4.035, 2.827, 2.016, 1.411 | 3.962, 2.777, 1.976, 1.374 |
+| tap switch on-resistance | 1.45 kOhm | 8.72 kOhm | 0.86 kOhm |
+| C1, C2 (12 MIM units, wiring, OTA terminals) | 21.85, 21.44 pF | 24.35, 23.93 pF | 19.52, 19.09 pF |
 
-The model agrees with the transistors on f0 and noise, and reads Q about 2% low. It gives 5 to 14 dB less THD than the transistors, because it carries only the input pair's cubic term, while the filter's distortion also comes from the mirrors and OTA4. Use the transistor figures for distortion.
+The model agrees with the transistors on f0, gain and noise, and reads Q about 1% low. The bench repeats the gain at Q code 31, where three slices and three OTA4 segments are live, and prints the worst difference there as gain_q31_err_db. The model gives 5 to 11 dB less THD than the transistors, because it carries only the input pair's cubic term, while the filter's distortion also comes from the mirrors and OTA4. Use the transistor figures for distortion.
 
-A slip in the drawn loop shows up as a disagreement. With one C2 unit left out of the layout (the planted fault tests/faults/layout_c2_unit_missing.patch), the extracted filter's f0 rises by about 4%. In a run of that patch before the last OTA and DAC changes the bench reported 4.5% at tt and 4.8% at ff_hot, and the sign-off's fault check fails the row in every run.
+A slip in the drawn loop shows up as a disagreement. With one C2 unit left out of the layout (the planted fault tests/faults/layout_c2_unit_missing.patch), the extracted filter's f0 rises by about 4%. A run of the bench with that patch applied at tt reported an f0 error of 4.5%, against the row's limit of 3%.
+
+### Stretch figures
 
 From the model alone the bench prints the stretch figures:
 
 | Stretch figure | Target | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| lowest f0 with Q within 10% | 0.5 MHz or less | 0.615 MHz | 0.444 MHz | 0.842 MHz |
-| highest f0 with Q within 10% | 2 MHz or more | 1.904 MHz | 1.512 MHz | 2.456 MHz |
-| Q deviation over 0.5 to 2 MHz | 10% or less | 0.86% | 1.09% | 0.69% |
-| all-pass delay deviation to f0/2 at Q about 0.58 (Q code 23, 21, 24) | 5% or less | 2.21% | 2.15% | 2.48% |
+| lowest f0 with Q within 10% | 0.5 MHz or less | 0.615 MHz | 0.444 MHz | 0.839 MHz |
+| highest f0 with Q within 10% | 2 MHz or more | 1.896 MHz | 1.507 MHz | 2.443 MHz |
+| Q deviation over 0.5 to 2 MHz | 10% or less | 0.61% | 0.72% | 0.52% |
+| all-pass delay deviation to f0/2 at Q about 0.58 (Q code 15 at every corner) | 5% or less | 2.25% | 1.13% | 3.18% |
 
-The all-pass group delay is flat within 2.5% up to f0/2. The span misses 0.5 to 2 MHz at every corner, as the transistors do.
+The all-pass group delay is flat within 3.2% up to f0/2. No corner spans the whole of 0.5 to 2 MHz.
+
+### Using the model
 
 To use the model in your own ngspice deck, compile it with `make model` and load it before the circuit:
 
@@ -247,8 +286,8 @@ To use the model in your own ngspice deck, compile it with `make model` and load
 .control
 pre_osdi build/model/shiquad.osdi
 .endc
-.model shiquad_fit shiquad (iref=9.998u n=1.41 ispec=7.99u ...)
-nfilter vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 vdd vss shiquad_fit
+.model shiquad_fit shiquad (iref=9.99u n=1.41 ispec=7.99u fb_ratio_2=1.993 ...)
+nfilter vin vref vout f0_6 f0_5 f0_4 f0_3 f0_2 f0_1 f0_0 q_4 q_3 q_2 q_1 q_0 mode_2 mode_1 mode_0 g_1 g_0 vdd vss shiquad_fit
 ```
 
 The bench writes the fitted model card of each corner to shiquad_model.spice in its run folder.
