@@ -53,13 +53,22 @@ foreach f0code 0 31 127
   set sweep_to = 20meg
   foreach qcode 7 0 31
     foreach gcode 0 1 2 3
+      * Gain code 3 is not allowed at Q codes 0 and 1, where the output pole falls under 5 f0,
+      * so the highest-Q combination of that code is Q code 2.
+      set qset = $qcode
+      if $gcode = 3
+        if $qcode = 0
+          set qset = 2
+        end
+      end
+
       * drive the code pins, low inverter input for a one bit
       foreach bit 6 5 4 3 2 1 0
         let level = $vhigh*(1 - floor($f0code/2^$bit) + 2*floor($f0code/2^($bit + 1)))
         alter vf0_{$bit}n dc = $&level
       end
       foreach bit 4 3 2 1 0
-        let level = $vhigh*(1 - floor($qcode/2^$bit) + 2*floor($qcode/2^($bit + 1)))
+        let level = $vhigh*(1 - floor($qset/2^$bit) + 2*floor($qset/2^($bit + 1)))
         alter vq_{$bit}n dc = $&level
       end
       foreach bit 1 0
@@ -97,9 +106,8 @@ foreach f0code 0 31 127
       let bp_peak = 1/sqrt(cb + 2*sqrt(ca*cc))
       let q = bp_peak*(ca*cc)^0.25
 
-      * design gain H = 10/F, with feedback groups A 7 (always), B 3 (codes 0 to 2), C 4 (0 and 1), D 6 (0)
-      let feedback = 7 + 3*($gcode lt 3) + 4*($gcode lt 2) + 6*($gcode lt 1)
-      let h = 10/feedback
+      * gain law H = -6, -3, 0 and +3 dB for codes 0 to 3; the feedback groups give 10/F, within 0.1 dB of it
+      let h = 10^((3*$gcode - 6)/20)
 
       * divide the ideal shape 1 - x^2 + jx/Q out of each response, so what is left is the gain
       let x = real(frequency)/f0
@@ -136,7 +144,7 @@ foreach f0code 0 31 127
         end
       end
       let f0_mhz = f0/1e6
-      echo "codes f0 $f0code Q $qcode gain $gcode: f0 $&f0_mhz MHz, Q $&q, error lp $&lp_err bp $&bp_err hp $&hp_err bs $&bs_err ap $&ap_err dB"
+      echo "codes f0 $f0code Q $qset gain $gcode: f0 $&f0_mhz MHz, Q $&q, error lp $&lp_err bp $&bp_err hp $&hp_err bs $&bs_err ap $&ap_err dB"
       let errors = vector(5)
       let errors[0] = lp_err
       let errors[1] = bp_err
@@ -155,7 +163,7 @@ foreach f0code 0 31 127
       let worst = larger*abs(signed) + (1 - larger)*worst
       let worst_signed = larger*signed + (1 - larger)*worst_signed
       let worst_f0code = larger*$f0code + (1 - larger)*worst_f0code
-      let worst_qcode = larger*$qcode + (1 - larger)*worst_qcode
+      let worst_qcode = larger*$qset + (1 - larger)*worst_qcode
       let worst_gcode = larger*$gcode + (1 - larger)*worst_gcode
       destroy $sweep
     end

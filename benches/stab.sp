@@ -84,7 +84,7 @@ option klu noopiter gminsteps=0
 set ratio_worst = 1e6
 set pm_plane_worst = 180
 foreach f0code 0 31 127
-  foreach qcode 0 7 31
+  foreach qcode 0 2 7 31
     * drive the f0 and Q pins, low inverter input for a one bit
     foreach bit 6 5 4 3 2 1 0
       let level = $vhigh*(1 - floor($f0code/2^$bit) + 2*floor($f0code/2^($bit + 1)))
@@ -125,7 +125,14 @@ foreach f0code 0 31 127
     alter vsig acmag = 0
     alter vinj acmag = 1
 
+    * Gain code 3 is not allowed at Q codes 0 and 1, where the pole falls under 5 f0.
     set gain_codes = ( 2 3 )
+    if $qcode = 0
+      set gain_codes = ( 2 )
+    end
+    if $qcode = 2
+      set gain_codes = ( 3 )
+    end
     if $qcode = 31
       set gain_codes = ( 0 1 )
     end

@@ -57,9 +57,9 @@ XMNSD sod en_d vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 p
 XMBS vbp bias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ as the ota
 XMBP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the ota
 
-* Load the diode-side cascode sources to cancel the mirror lag
-XCSA vss sa vss vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as the ota
-XCSB vss sb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ as the ota
+
+* No lead capacitors here, unlike the ota. Their gm peak near 70 MHz put a second crossover
+* into OTA4's unity-feedback loop at Q codes 8 to 31, where two or three segments are live.
 
 * Estimate wire loads
 Cwda da vss 4f

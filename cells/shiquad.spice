@@ -48,6 +48,13 @@ xpass5c ib5 slice_c ib5c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 xoff5b ib5b slice_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xoff1b
 xoff5c ib5c slice_c_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as xoff1b
 
+* Load vout with a MOS capacitor for each enabled gm1 slice. OTA4's loop crosses over at
+* (2 gm1 / H) / C_vout, which the slices raise up to six times, towards OTA4's own mirror poles,
+* and the extra capacitance holds the crossover down. A bank is on when its channel
+* terminals sit at vss (inversion, about 2.3 pF) and nearly off at vdd (depletion).
+xcvb slice_b_n vout slice_b_n vss sky130_fd_pr__nfet_01v8_lvt w=34 l=8 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ 272 um2 of gate, about 2.3 pF in inversion at vout's mid-rail bias
+xcvc slice_c_n vout slice_c_n vss sky130_fd_pr__nfet_01v8_lvt w=34 l=8 nf=2 ad=4.93 as=9.86 pd=34.58 ps=69.16 $ as xcvb, on with slice c
+
 * mode select
 xdec mode_2 mode_1 mode_0 s1 s1_b s2 s2_b s3 s3_b s5 s5_b vdd vss mode_decoder
 xsel t1 t2 t3 t5 vout s1 s1_b s2 s2_b s3 s3_b s5 s5_b vdd vss tap_selector
