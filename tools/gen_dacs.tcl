@@ -143,11 +143,9 @@ lappend lines ".ends dac_f0"
 write_cell [file join $folder dac_f0.spice] $lines
 
 # Q DAC, iq = ifq (code + 6) / 13
-# A Q unit carries 1.1 uA at f0 code 127 at ff_hot, where W 1.68 L 60 units took a Vsg that left
-# the rail at 0.16 V and the output copies in triode at 1.62 V. W 3.36 L 36 units keep about
-# the same gate area for matching at half the overdrive, and the rail diode runs at twice ifq for speed.
-set stack 2
-set unit_length 18
+# The Q units keep L 60 for matching, so the rail diode runs at twice ifq for speed.
+set stack 3
+set unit_length 20
 set bits {q_4 q_3 q_2 q_1 q_0}
 set lines {}
 lappend lines "* Five-bit current DAC"
@@ -156,12 +154,12 @@ lappend lines ".subckt dac_q ifq $bits iq1 iq5 vdd vss"
 lappend lines ""
 input_mirror lines ifq 4 8 "1 uA each at f0 code 31" 16 "about 8 kOhm, 30 mV at f0 code 31, small so that the f0 DAC's ifq copy keeps its headroom at f0 code 127 and 1.62 V" nfet_01v8_lvt
 lappend lines "* rail diode, 26 units at ifq / 13"
-unit lines XR rail rail "diode, 26 units of W 3.36, eight times the f0 unit, for the Q units' wider current range" 26 3.36
+unit lines XR rail rail "diode, 26 units of W 1.68, four times the f0 unit, for the Q units' wider current range" 26 1.68
 lappend lines ""
 bit_gates lines $bits
-rail_kicker lines rail mirror 3.36
+rail_kicker lines rail mirror 1.68
 foreach copy {iq1 iq5} {
-    output_copy lines $copy [lreverse $bits] 6 3.36
+    output_copy lines $copy [lreverse $bits] 6 1.68
 }
 lappend lines "* wire loads"
 lappend lines "Cw_rail rail vss 10f"

@@ -189,7 +189,13 @@ proc model::fit_ota {log temp} {
     set out2_ratio [expr {[tcl::mathop::+ {*}$shares] / $count}]
     lassign [fit::power [lmap row $routs {lrange $row 0 1}] $nominal] rout1 rout1_slope
     lassign [fit::power [lmap row $routs {list [lindex $row 0] [lindex $row 2]}] $nominal] rout2 rout2_slope
-    lassign [fit::power [lmap row $gains {list [lindex $row 0] [fit::pole [lindex $row 4] 1.3e6]}] $nominal] pole pole_exponent
+    # The lead capacitors turn the lag into a small lead at the lowest currents, which no pole
+    # describes, so the pole is fitted over the currents that still lag.
+    set lagging [lmap row $gains {if {[lindex $row 4] > 0} {set row} else continue}]
+    if {[llength $lagging] < 3} {
+        error "only [llength $lagging] bias currents show a phase lag, too few for the pole's power law"
+    }
+    lassign [fit::power [lmap row $lagging {list [lindex $row 0] [fit::pole [lindex $row 4] 1.3e6]}] $nominal] pole pole_exponent
 
     # white and flicker noise from 10 kHz and 1 MHz, gamma at each current
     set gammas {}

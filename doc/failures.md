@@ -191,14 +191,23 @@ gm1 and gm5 are three `ota` slices each, switched in by the Q code: one for code
 ## Gain code with integer slices
 With gm4 built from whole `ota` slices at the current density of the gm1 slices, H = n1 / k is a ratio of slice counts. The -3 and +3 dB codes need 1.41 and 0.71 slices when gm1 is one slice (Q codes 0 to 7), and shifting the density instead moves H by up to 0.7 dB between the corners, since gm follows I to a power of 0.55 to 0.92. OTA4 was made of segments whose tails copy the gm1 slices (so gm4 follows gm1 at equal density for every Q code), with the feedback ratio set by mirror sub-units instead: F of 5 sub-units, with F = 20, 14, 10 and 7 for the four codes (-6.02, -2.92, 0 and +3.10 dB by design).
 
-## Q DAC at f0 code 127 and 1.62 V
-The Q DAC gave 20.6% less current than its law at Q code 31 and f0 code 127 at ff_hot_lowv (scratch copy of bench `dac` at that f0 code, crossings/crossings.toml). Its units (W 1.68, three L 20 devices) carry 1.1 uA there and need about 1.5 V of Vsg, which left the rail at 0.16 V and the output copies in triode. The units are now W 3.36 with two L 18 devices, about the same gate area at half the overdrive. The error there is 0.23%, and under 0.34% at every Q code at f0 codes 31 and 127 at tt and ff_hot_lowv (bench `dac`, which now sweeps the Q code at both f0 codes).
+## Q DAC at f0 code 127 and 1.62 V, attempt 1
+The Q DAC gives 20.6% less current than its law at Q code 31 and f0 code 127 at ff_hot_lowv (bench `dac`, which now sweeps the Q code at f0 codes 31 and 127, on crossings/crossings.toml). Its units (W 1.68, three L 20 devices) carry 1.1 uA there and need about 1.5 V of Vsg, which leaves the rail at 0.16 V and the output copies in triode. Units of W 3.36 with two L 18 devices, about the same gate area at half the overdrive, brought the error there to 0.23%, and under 0.34% at every Q code at f0 codes 31 and 127 at tt and ff_hot_lowv. They were not adopted: the Q path then settled far later, 13.0 us for the gm1 slices after a supply ramp at f0 code 31 and Q code 16 (3.9 us before), with the tails still 5.5% off after 30 us at f0 code 8, and 12.3 us and over 19.5 us for the Q steps 7 to 15 and 15 to 16 at tt (benches `startup` and `settle`). A scratch run with the vout capacitors removed showed the same, and one with the old units did not. The cause was not found in the time left. The old units stay, and the row dac_q_top_code_lowv stays listed.
 
 ## Operating points of the tuning plane
-Every AC sweep after a code change starts its operating point from scratch, and the whole filter needs gmin stepping each time, about 2.3 s. The 544 points of the tuning plane took 29 minutes a corner. With `option noopiter gminsteps=0` ngspice steps the sources up instead, in about 0.7 s, and f0 agrees within 0.01% (bench `tune` and a scratch deck of eight codes, tt). The tune bench and the trim search use it, and the plane now takes 4.5 minutes a corner in two runs side by side.
+Every AC sweep after a code change starts its operating point from scratch, and the whole filter needs gmin stepping each time, about 2.3 s. The 544 points of the tuning plane took 29 minutes a corner. With `option noopiter gminsteps=0` ngspice steps the sources up instead, in about 0.7 s, and f0 agrees within 0.01% (bench `tune` and a scratch deck of eight codes, tt). The tune plane gave the same wrong-step counts and f0 shifts to four digits both ways. The tune bench and the trim search use it, and the plane now takes 4.5 minutes a corner in two runs side by side.
 
 ## f0 across the Q codes, attempt 1
 With the Q-code slices, f0 moves by 0.98% (f0 code 0) to 1.99% (f0 code 127) across the Q codes at tt (bench `tune`), against 0.3%. f0 rises with gm1. The excess phase of gm1, about 1 deg at f0 on the drawn OTA, makes its damping current lead the ideal by gm1 sin(phi), which acts as a negative capacitance of gm1 phi / w0 on v1, so w0 rises by about phi / 2 for each gm of gm1 (about 0.8% over the Q range at f0 code 31). The output resistance on v2 adds a term gm1 g2 to w0^2 (about 0.5%). The shift grows with f0, as the phase does. The slices themselves add 0.17% (code 7 to 8) and 0.21% (15 to 16), in line with their gm steps. Listed in signoff/pending.
 
 ## f0 across the Q codes, attempt 2: larger lead capacitors (adopted)
 The lead capacitors on the diode-side cascode sources (XCSA, XCSB) were doubled to W 12 / L 2.5, two fingers. The `ota` bench's phase lag at 1.3 MHz fell from 0.58 to 0.16 deg at tt and from 1.10 to 0.23 deg at ff_hot (schematic), and f0 now moves by 0.41% (f0 code 0) to 1.36% (f0 code 127) across the Q codes at tt (bench `tune`, extracted loop), against 0.98% to 1.99% before. The notch deepened from 35.3 to 45.2 dB and the low-pass THD at ss_cold improved from -39.3 to -40.2 dBc. W 18 gave 0.45% to 0.86%, but its lead overshoots at the low codes (f0 code 0 worst) and the band-pass and band-stop benches found different supply currents at the same codes (254 and 227 uA), so it was not taken. As a single finger of W 12 the capacitor ran into the OTA's substrate ring, so it is drawn as two fingers of 6 um. The row f0_q_shift is still missed.
+
+## OTA4 loop over the code plane
+OTA4's unity-feedback loop crosses over at (2 gm1 / H) / C_vout, which the Q code (through the gm1 slices) and the gain code raise up to about twelve times over the nominal codes. With the slice-following OTA4 of the first cut, bench `stab` found a phase margin of -27 deg at tt, -8.5 at ss_cold and -21 at ff_hot at Q code 31 and gain code 0, and a scratch transient at tt (f0 code 127, band-pass) grew a 10 mV step into a sustained oscillation of 334 mVpp near 150 MHz. With the lead capacitors at W 12 a scratch copy of the bench found negative margins at f0 code 127 from Q code 8 with gain code 0 and from Q code 15 with gain code 1 as well, because the lead capacitors' gm peak near 70 MHz put a second crossover at 100 to 230 MHz. Two changes mend it: the OTA4 segments carry no lead capacitors (worst margin 14 deg at ff_hot, Q code 31, gain code 0), and a MOS capacitor of about 2.3 pF loads vout for each of gm1 slices b and c, switched by its channel terminals (worst margin 60 deg at ff_hot, 65 deg at ss_cold). The capacitors cost output pole at the codes that have one slice: at Q code 0 and gain code 3 the pole fell to 4.4 f0 at ss_cold, so gain code 3 is not allowed at Q codes 0 and 1, and the plane of the `stab` and `gains` benches takes Q code 2 for gain code 3 instead.
+
+## Gain law, attempt 1
+Bench `gains` found the gain of some mode off its law by up to 0.75 dB at tt, 0.91 at ss_cold and 0.90 at ff_hot against 0.5 dB, while the F groups hold within 0.05 dB and an OTA4 segment's tail matches its gm1 slice within 0.2%. The misses were the high-pass at 2.5 f0 at Q code 0 and gain code 3 (the output pole at 5.9 to 7.2 f0), the all-pass at f0 code 127 and Q code 0 (the integrators' excess phase lifts the band-pass at v1 0.42 dB above vin at tt), the high-pass at Q code 31 and f0 code 127 (the same excess phase), and a flat offset at ss_cold from OTA4's finite loop gain and the out2 tap mirrors' headroom. See attempt 2.
+
+## Gain law, attempt 2
+The lead capacitors at W 12 lower the integrators' excess phase, and gain code 3 is not used at Q codes 0 and 1. Bench `gains` at tt then found 0.51 dB worst (the high-pass at 2.5 f0 at f0 code 0, Q code 2, gain code 3, where the output pole is 6.5 f0), with the all-pass at 0.49 dB and every other mode under 0.3 dB.
