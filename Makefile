@@ -24,7 +24,7 @@ unit:
 
 signoff: $(LAYOUT) $(MODEL)
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	  signoff run -v $$config || status=1; \
 	done; exit $$status
 
 # Verilog-A model, compiled by OpenVAF; the model bench compiles its own copy in its run folder
@@ -100,7 +100,7 @@ layout:
 	@echo "layout: wrote build/layout/loop_core.gds"
 
 # one MIM unit extracted alone, and the f0 of the extracted loop against its schematic
-mim: layout
+mim: $(LAYOUT)
 	rm -f build/mim/mim_unit.spice
 	mkdir -p build/mim runs
 	$(MAGIC) layout/mim_unit.tcl < /dev/null > build/mim/magic.log 2>&1 || { tail -20 build/mim/magic.log; exit 1; }

@@ -236,6 +236,113 @@ the DAC laws were fixed.
      - Larger bias devices (finding 17).
      - ``offset`` with 30 samples at tt: 296 to 325 uA. Row idd_mismatch.
 
+Review of the built brief and of the tuning plan
+------------------------------------------------
+
+A reading of the landed netlists, benches and runs, with sweeps of the f0 and Q codes
+at the three corners, and a review of the plan for automatic tuning and the cascade,
+gave the findings below. The numbers in the first column are those of that review.
+Findings 23 to 27 concern the tuner and the cascade, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and figure
+   * - 17
+     - Q folds at the top f0 codes: at f0 code 127, Q codes 16 to 31 give Q 0.81 to
+       0.85 at tt and 0.68 to 0.74 at ss_cold, because OTA1 and OTA5 run at up to
+       seven times the nominal current.
+     - serious
+     - gm1 and gm5 from up to three ``ota`` slices, switched in by the Q code (codes 8
+       and 16), so no slice carries more than If.
+     - ``tune`` over the Q planes at f0 codes 0, 31, 63, 95 and 127 and the f0 planes
+       at Q codes 0, 7 and 31: no wrong f0 or Q step at tt, ss_cold and ff_hot (rows
+       f0_monotone, q_monotone), Q from 1.84 to 0.35 at f0 code 31 at tt. ``ota``: gm rises up to 8% past the
+       code-127 current. ``dac``: the Q DAC is still 20.6% low at Q code 31,
+       f0 code 127 at ff_hot_lowv (listed in signoff/pending; one attempt). f0 moves by 0.72% (tt), 0.63% (ss_cold) and 0.98% (ff_hot) across the Q codes
+       against 0.3% (row f0_q_shift, listed in signoff/pending).
+   * - 18
+     - No pin sets the gain, and every mode but the band-pass has gain 1/Q.
+     - serious
+     - Gain code g[1:0] on OTA4: three ota_iv segments on the gm1 slices' bias, with a
+       feedback mirror of F of 5 sub-units (20, 14, 10, 7). Gain register in
+       shiquad_ctrl, reset to code 2. MOS capacitors on vout with slices b and c,
+       and gain code 3 not allowed at Q codes 0 and 1.
+     - ``gains``: worst 0.52 dB at tt and 0.66 dB at ff_hot against 0.5, listed in
+       signoff/pending (row gain_error). ``stab``: phase margin 60 deg or more over the code plane (62.5, 65.4, 60.1 deg), output pole 5.8 f0 or more (row vout_pole_ratio).
+       ``model``: model against transistors within 0.05 dB at every gain code and corner. ``logic``: 0
+       failures in 25,140 checks.
+   * - 19
+     - OTA5's tail and the step from the reset code across bit 6 settle later than
+       the datasheet said, and Q steps were never timed.
+     - moderate
+     - ``startup`` times every OTA tail that it can reach, and ``settle`` adds bit 6,
+       a Q step across bit 4, every gain step and the entry into all-pass.
+     - ``startup``: 6.8 us (tt), 7.4 us (ss_cold), 6.4 us (ff_hot) (row bias_settle). ``settle``:
+       worst 8.4 us (tt), 8.7 us (ss_cold), 8.2 us (ff_hot), Q code 15 to 16 at tt and
+       ss_cold, f0 code 31 to 64 at ff_hot (row code_settle, limit 10 us).
+   * - 20
+     - The run records described an earlier circuit.
+     - moderate
+     - Records made again on the final commit.
+     - runs/signoff_shiquad.txt and runs/signoff_loop_core.txt from the CI run of
+       commit ee72226, and the records listed in the closing paragraph of this section.
+   * - 21
+     - Magic counts metal 4 over metal 3 across each MIM unit, which the capm plate
+       shields in silicon.
+     - moderate (tool)
+     - A pending row whose reason starts with 'tool:'. The design is unchanged.
+     - ``make mim`` (runs/mim_unit.txt): 74.2 fF beside a 1.69 pF unit, f0 4.9% lower on the extracted loop than
+       on its schematic at tt. Listed in signoff/pending (mim_coupling).
+   * - 22
+     - The README did not open with its results.
+     - minor
+     - A results table after the block diagram.
+     - README.md.
+   * - 23
+     - Counting two separate samples turns v2's offset into a dead zone of about
+       +-4% of f0.
+     - serious
+     - Not built yet: the clocked comparator (tune_comp) of the tuning step.
+     - None yet. Listed in signoff/pending (tune_comp).
+   * - 24
+     - The tuner's accuracy budget did not close.
+     - serious
+     - The term of f0 moving across the Q codes is measured here; the 1% step and the
+       tuner follow in the span and tuning steps.
+     - ``tune``: 0.72% (tt), 0.63% (ss_cold) and 0.98% (ff_hot) (row f0_q_shift). The rest not built yet (auto_tuning
+       in signoff/pending).
+   * - 25
+     - The cascade's current budget could not be met.
+     - serious
+     - OTA5's Q-DAC copy is cut off outside all-pass.
+     - ``idd`` at tt: 244 uA in band-pass and 296 uA in all-pass, the difference
+       being OTA5 (row idd_nominal takes the largest mode). The cascade itself is not built yet (cascade4 in signoff/pending).
+   * - 26
+     - LP4 THD at 100 mVpp is out of reach.
+     - serious
+     - Not built yet: the cascade step.
+     - None yet.
+   * - 27
+     - The closed-loop tuner cannot be proven in mismatch within CI's time.
+     - serious
+     - Not built yet: the tuning step. The tuning plane's operating points now use
+       source stepping, three times as fast as gmin stepping.
+     - None yet.
+
+The figures of this table come from the CI run of commit ee72226 (runs/signoff_shiquad.txt,
+runs/signoff_shiquad_table.md, runs/signoff_loop_core.txt), in which every bench of a row
+ran at the three corners on the extracted loop, from ``make crossings`` (runs/crossings.txt),
+``make dr`` (runs/dr.txt) and ``make mim`` (runs/mim_unit.txt) on that commit, and from the
+settle bench's logs of the CI run (runs/settle.txt). ``make corners`` and ``make review``
+were not run again on that commit, so runs/corners.txt and runs/review.txt still describe the
+circuit of the earlier sections of this review.
+
 Cases found to hold
 -------------------
 

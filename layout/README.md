@@ -15,7 +15,7 @@ In the top cell, the loop nets run on vertical metal 4 columns between the OTAs 
 | Input pair XM1, XM2 | one ABBA quad, one finger of W 8 um each |
 | PMOS mirror units | D P2A PB PA P1 P3 P2B D, so each pair of units shares one centroid |
 | NMOS mirror units | D N2A N0 N1 N2B D |
-| Lead capacitors XCSA, XCSB | beside the input pair in the NMOS row, gates on the sa and sb tracks |
+| Lead capacitors XCSA, XCSB | beside the input pair in the NMOS row, two fingers of 6 um each, gates on the sa and sb tracks |
 | Dummies | every terminal tied to its rail (vdd or vss) |
 | C1, C2 | 24 active units in four columns (C1 C2 C2 C1) of six, inside a ring of 24 dummy units |
 
@@ -27,8 +27,8 @@ Run `make layout` to write `build/layout/loop_core.gds`, and `make plot` to redr
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | DRC | LVS |
 |---|---|---|---|---|---|
-| ota | 128.6 x 31.8 | 4093 | 338 | clean | 27 devices, 7 ports |
-| loop_core | 341.4 x 249.0 | 85007 | 3236 | clean | 105 devices, 12 ports |
+| ota | 134.2 x 31.8 | 4270 | 350 | clean | 27 devices, 7 ports |
+| loop_core | 347.0 x 249.0 | 86397 | 3270 | clean | 105 devices, 12 ports |
 
 Note that Magic extracts about 74 fF from the top to the bottom plate of every MIM unit beside the device itself, so most of the wiring figure of `loop_core` sits on v1, v2 and vss. Magic's plane order puts the MIM plate outside metal 3 and metal 4, so the metal 4 top plate is counted over the metal 3 bottom plate at 0.084 fF/um2, where the MIM plate shields it in silicon. `make mim` extracts one unit alone (layout/mim_unit.tcl) and records the figure in runs/mim_unit.txt.
 
