@@ -333,9 +333,13 @@ proc plots::main {} {
         lappend startup_curves "\"$folder/startup_$corner.dat\" using 1:2 with lines lw 1.5 title \"[label_of $corner]\""
 
         set run [simulate signoff/shiquad.toml tune $corner]
-        keep $run tune.log tune_$corner.log
-        write_rows $folder/f0_$corner.dat "f0_code f0_mhz q" [tune_rows $folder/tune_$corner.log tunef0]
-        write_rows $folder/q_$corner.dat "q_code f0_mhz q" [tune_rows $folder/tune_$corner.log tuneq]
+        keep $run tune_nominal.log tune_nominal_$corner.log
+        keep $run tune_planes_a.log tune_planes_a_$corner.log
+        keep $run tune_planes_b.log tune_planes_b_$corner.log
+        write_rows $folder/f0_$corner.dat "f0_code f0_mhz q" [tune_rows $folder/tune_nominal_$corner.log f0plane7]
+        set planes [file join $folder tune_planes_$corner.log]
+        filter::spill $planes "[filter::slurp $folder/tune_planes_a_$corner.log]\n[filter::slurp $folder/tune_planes_b_$corner.log]"
+        write_rows $folder/q_$corner.dat "q_code f0_mhz q" [tune_rows $planes qplane31]
         set tune_kind [netlist_kind $run]
         lappend f0_curves "\"$folder/f0_$corner.dat\" using 1:2 with lines lw 1.5 title \"[label_of $corner]\""
         lappend q_curves "\"$folder/q_$corner.dat\" using 1:3 with linespoints pt 7 ps 0.4 lw 1.5 title \"[label_of $corner]\""
