@@ -265,7 +265,17 @@ In low-pass mode OTA3's tap and OTA4 reach vout unfiltered up to the output pole
 
 ## Dynamic range
 
-DR_TEXT
+The low-pass swing at which THD reaches -40 dBc at 200 kHz, set against the output noise at the nominal codes, gives the dynamic range. The figure of merit is P / (N f0 DR) with N = 2, f0 = 1 MHz and DR as a power ratio (bench `dr` by `make dr`, extracted loop, runs/dr.txt, on commit ee72226 with the circuit of the CI run; no row gates it).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input swing at -40 dBc | 173 mVpp | 102 mVpp | 245 mVpp |
+| output at that swing | 62.3 mVrms | 36.3 mVrms | 88.2 mVrms |
+| output noise, 10 kHz to 5 MHz | 100.1 uVrms | 86.3 uVrms | 110.7 uVrms |
+| dynamic range | 55.9 dB | 52.5 dB | 58.0 dB |
+| supply power at the operating point | 439 uW | 263 uW | 700 uW |
+| figure of merit | 0.57 fJ | 0.75 fJ | 0.55 fJ |
+
 
 ## Start-up
 
