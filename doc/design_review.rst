@@ -337,11 +337,14 @@ Findings 23 to 27 concern the tuner and the cascade, which are not built yet.
 
 The figures of this table come from the CI run of commit ee72226 (runs/signoff_shiquad.txt,
 runs/signoff_shiquad_table.md, runs/signoff_loop_core.txt), in which every bench of a row
-ran at the three corners on the extracted loop, from ``make crossings`` (runs/crossings.txt),
-``make dr`` (runs/dr.txt) and ``make mim`` (runs/mim_unit.txt) on that commit, and from the
-settle bench's logs of the CI run (runs/settle.txt). ``make corners`` and ``make review``
-were not run again on that commit, so runs/corners.txt and runs/review.txt still describe the
-circuit of the earlier sections of this review.
+ran at the three corners on the extracted loop, from ``make dr`` (runs/dr.txt) and ``make
+mim`` (runs/mim_unit.txt) on that circuit, from the settle bench's logs of the CI run
+(runs/settle.txt), and from a ``make crossings`` that was stopped before its tune run at
+ss_lowrc and its ss_cold 1.98 V part (runs/crossings.txt, which says so). There, f0 and Q
+rise and fall at every step at ff_hot_lowv and ff_highrc, and the Q DAC is 20.6% low at
+ff_hot_lowv and 9.1% low at ss_lowrc at f0 code 127. ``make corners`` and ``make review``
+were not run again, so runs/corners.txt and runs/review.txt still describe the circuit of the
+earlier sections of this review.
 
 Cases found to hold
 -------------------
