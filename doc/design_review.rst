@@ -289,7 +289,7 @@ Findings 23 to 27 concern the tuner and the cascade, which are not built yet.
    * - 20
      - The run records described an earlier circuit.
      - moderate
-     - Records made again on the final commit.
+     - Records made again on the circuit of commit ee72226, as far as the session allowed.
      - runs/signoff_shiquad.txt and runs/signoff_loop_core.txt from the CI run of
        commit ee72226, and the records listed in the closing paragraph of this section.
    * - 21

@@ -371,7 +371,7 @@ The bench writes the fitted model card of each corner to shiquad_model.spice in 
 
 ## Layout
 
-loop_core (OTA1's first slice, OTA2 and OTA3 with C1 and C2) is drawn by one Magic script, layout/loop_core.tcl, from the PDK's device generators. C1 and C2 are interleaved columns of 12 MIM units each with a ring of dummy units, and each OTA's input pair and mirrors are common-centroid quads inside their own guard ring. The cell measures 347.0 um by 249.0 um (86,397 um2), is clean in DRC (KLayout and Magic), and matches its schematic in LVS with 105 devices (`signoff run signoff/loop_core.toml`, CI run of the final commit). Its extraction (capacitance only) replaces the schematic in every whole-filter bench. The other two gm1 slices, OTA4, OTA5, the selector, the decoders, the bias and the DACs are not drawn yet and are simulated from their schematics with estimated wire loads.
+loop_core (OTA1's first slice, OTA2 and OTA3 with C1 and C2) is drawn by one Magic script, layout/loop_core.tcl, from the PDK's device generators. C1 and C2 are interleaved columns of 12 MIM units each with a ring of dummy units, and each OTA's input pair and mirrors are common-centroid quads inside their own guard ring. The cell measures 347.0 um by 249.0 um (86,397 um2), is clean in DRC (KLayout and Magic), and matches its schematic in LVS with 105 devices (`signoff run signoff/loop_core.toml`, CI run of commit ee72226). Its extraction (capacitance only) replaces the schematic in every whole-filter bench. The other two gm1 slices, OTA4, OTA5, the selector, the decoders, the bias and the DACs are not drawn yet and are simulated from their schematics with estimated wire loads.
 
 Magic's extraction counts metal 4 over metal 3 across each MIM unit, 74.2 fF beside each 1.69 pF unit (`make mim`, runs/mim_unit.txt), which the capm plate shields in silicon. It puts about 0.89 pF on each of v1 and v2 and lowers the extracted loop's f0 by 4.9% against its schematic at tt. Every extracted figure that depends on C1 and C2 carries it: the untrimmed f0, the trim codes, and the model's fitted C1 and C2. The trimmed f0 holds its limits either way, since trim absorbs it.
 
