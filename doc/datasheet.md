@@ -76,7 +76,7 @@ The code and mode pins are static CMOS inputs. A one is any level above vdd/2. I
 | 2 (reset) | 0 dB | 10 | 0 dB |
 | 3 | +3 dB | 7 | +3.10 dB |
 
-Gain code 3 is not allowed with Q codes 0 and 1 (Q 1.9 and 1.7), where the output pole falls under 5 f0. Every other combination of f0, Q and gain code keeps the pole at 5 f0 or more and the output loop's phase margin at 60 deg or more (bench `stab`, rows vout_pole_ratio and iv_phase_margin).
+Gain code 3 is not allowed with Q codes 0 and 1 (Q 1.9 and 1.7), where the output pole falls under 5 f0. Over the combinations that the bench `stab` sweeps (f0 codes 0, 31 and 127 with Q code 0 at gain code 2, Q code 2 at gain code 3, Q code 7 at gain codes 2 and 3, and Q code 31 at gain codes 0 and 1, in every mode) the pole stays at 5.8 f0 or more and the output loop's phase margin at 60 deg or more (row vout_pole_ratio, CI run of commit ee72226). The bench reads the margin at the first crossover of the loop gain.
 
 ![Mode responses](modes.png)
 
@@ -86,7 +86,7 @@ The plot above shows the five modes at nominal codes (drawn by `make plots` befo
 
 The f0 DAC sets the current of OTA2 and OTA3 to `If = Iref (code + 33)/160`, which is 4.0 uA at code 31 from the 10 uA reference. The Q DAC sets the total current of the gm1 slices, and of the gm5 slices in all-pass, to `Iq = If (code + 6)/13`, which equals If at Q code 7. Slice b of gm1 and gm5 joins at Q code 8 and slice c at Q code 16, and the slices share Iq, so no slice carries more than If. OTA4's segments copy the bias of the live gm1 slices, so the gain follows neither code.
 
-f0 rises at every f0 code step at Q codes 0, 7 and 31, and Q falls at every Q code step at f0 codes 0, 31, 63, 95 and 127, at every corner (bench `tune`, rows f0_monotone and q_monotone), so a tuning loop can search either code. Q drops by about 18% at Q code 8 and by about 11% at Q code 16, where a slice joins.
+f0 rises at every f0 code step at Q codes 0, 7 and 31, and Q falls at every Q code step at f0 codes 0, 31, 63, 95 and 127, at every corner (bench `tune`, rows f0_monotone and q_monotone), so a tuning loop can search either code. Q drops by about 20% at Q code 8 and by about 12% at Q code 16, where a slice joins.
 
 | Corner | f0 at f0 codes 0, 31, 63, 127 (Q code 7) | Q at Q codes 0, 7, 8, 15, 16, 31 (f0 code 31) | Q at Q codes 0, 31 (f0 code 127) |
 |---|---|---|---|
