@@ -157,7 +157,7 @@ The logic is synthesised and routed by the stock OpenROAD flow on sky130_fd_sc_h
 
 After a 1 us supply ramp every OTA tail that the bench can reach is within 2% of its final value after 7.4 us at worst (bench `startup`, row bias_settle, the later of band-pass at f0 codes 31 and 8 and all-pass with all three gm1 and gm5 slices live), and the master current after 1.5 us.
 
-A code, gain or mode change moves the tone at vout to within 2% of its new level within the times below (bench `settle`, extracted loop, row code_settle with a limit of 10 us, CI run of commit ee72226). doc/settling.md gives the bench's schedule and method. Steps that turn DAC bits or gm1 slices on are the slowest, because the gates of the newly enabled units are pulled down through their DAC rail.
+With a 50 mV tone at 2 MHz on vin (1 MHz for the Q steps), a code, gain or mode change moves the tone at vout to within 2% of its new level within the times below (bench `settle`, extracted loop, row code_settle with a limit of 10 us, CI run of commit ee72226). doc/settling.md gives the bench's schedule and method. Steps that turn DAC bits or gm1 slices on are the slowest, because the gates of the newly enabled units are pulled down through their DAC rail.
 
 | Step | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -180,6 +180,8 @@ A code, gain or mode change moves the tone at vout to within 2% of its new level
 | Q code 16 to 15 | 7.16 us | 7.36 us | 6.16 us |
 
 Wait 10.5 us after an f0 or Q code change and 2.1 us after a gain or mode change (the worst figure plus 20%) before you rely on the output.
+
+A tone near f0 settles more slowly after an f0 step and after a change from all-pass to band-pass. With a 1 MHz tone, the 2.1 us wait fails for the change from all-pass to band-pass.
 
 ## Performance
 

@@ -79,4 +79,4 @@ The bench prints an `Error:` line, which voids the run in signoff, in these case
 
 A mode or gain step leaves the loop's currents untouched, so it settles near the floor of the method. The steps into and out of all-pass, which switch OTA5's tails, are the slowest of these (up to 1.75 us, leaving all-pass at ff_hot). An f0 step takes far longer, because it waits for the bias currents of the OTAs rather than for the filter's own response. The slowest f0 step sets bit 6 (31 to 64). The gates of the 64 newly enabled units in each DAC copy, parked at vdd while the bit was off, are then connected to the DAC rail and must be pulled down through it. The Q steps that switch gm1 slice c are the slowest of all at tt and ss_cold. When slice c turns on, the Q DAC current is shared among three ib nodes instead of two, and each node, which carries the tail gates of a gm1 slice and an OTA4 segment, must move to its new voltage on that current.
 
-The worst step takes 8.73 us (q_slice_c at ss_cold), so you should wait at least that long after a code, gain or mode change before you rely on the output. Note that this is longer than the start-up of every OTA tail after a supply ramp (bench `startup`).
+For the schedule's tones the worst step takes 8.73 us (q_slice_c at ss_cold), which is longer than the start-up of every OTA tail after a supply ramp (bench `startup`). You should wait at least that long after a code, gain or mode change before you rely on the output. A tone near f0 settles more slowly after an f0 step and after leaving all-pass.
