@@ -4,7 +4,7 @@ When you change the f0 code, the Q code, the gain code or the mode, the tone at 
 
 ## Tone
 
-A 50 mV tone is applied to vin throughout. For the f0, mode and gain steps it lies at 2 MHz, on the upper skirt of every state, where each of these steps changes the level by 17% or more at every corner. A Q step changes the level most near f0, so for the Q steps the tone drops to 1 MHz, which lies inside the span of f0 at code 31 over the corners. There the step from Q code 15 to 16 still changes the level by only 9.5% (ss_cold) to 13% (ff_hot), the least of the schedule. The tone changes at a whole microsecond, where both tones cross zero, and a hold of its own (`slow`) lets the filter follow before the Q steps begin.
+A 50 mV tone is applied to vin throughout. For the f0, mode and gain steps it lies at 2 MHz, on the upper skirt of every state, where each of these steps changes the level by 17% or more at every corner. A Q step changes the level most near f0, so for the Q steps the tone drops to 1 MHz, which lies inside the span of f0 at code 31 over the corners. There the step from Q code 15 to 16 still changes the level by only 9.7% (ss_cold) to 13% (ff_hot), the least of the schedule. The tone changes at a whole microsecond, where both tones cross zero, and a hold of its own (`slow`) lets the filter follow before the Q steps begin.
 
 ## Schedule
 
@@ -49,34 +49,33 @@ The bench prints an `Error:` line, which voids the run in signoff, in these case
 
 ## Results
 
-`make settle` runs the bench at tt, ss_cold and ff_hot, one corner at a time, and records the output, each corner's run time and every step's figures in runs/settle.txt. The figures below are from that run.
+`make settle` runs the bench at tt, ss_cold and ff_hot, one corner at a time, and records the output, each corner's run time and every step's figures in runs/settle.txt. It was not run again on the current circuit, so runs/settle.txt holds the figures of the settle bench in the CI run of commit ee72226, copied from that run's logs, and the table below gives them.
 
 | Step | Change | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f0_down | f0 code 31 to 8 | 0.495 us | 0.915 us | 2.03 us |
-| f0_back | f0 code 8 to 31 | 2.715 us | 3.41 us | 4.0 us |
-| f0_up | f0 code 31 to 54 | 3.895 us | 4.405 us | 5.19 us |
-| f0_up_back | f0 code 54 to 31 | 2.315 us | 2.47 us | 2.23 us |
-| f0_bit6 | f0 code 31 to 64 | 6.875 us | 7.135 us | 8.195 us |
-| f0_bit6_back | f0 code 64 to 31 | 3.385 us | 3.7 us | 2.91 us |
-| mode_lp | mode 1 to 0 | 0.265 us | 0.27 us | 0.265 us |
-| mode_bp | mode 0 to 1 | 0.26 us | 0.265 us | 0.245 us |
-| mode_ap | mode 1 to 4 | 0.325 us | 1.005 us | 0.455 us |
-| mode_ap_back | mode 4 to 1 | 0.765 us | 0.47 us | 1.75 us |
-| gain_3 | gain code 2 to 3 | 0.245 us | 0.25 us | 0.24 us |
-| gain_1 | gain code 3 to 1 | 0.295 us | 0.335 us | 0.265 us |
+| f0_down | f0 code 31 to 8 | 0.495 us | 0.92 us | 2.025 us |
+| f0_back | f0 code 8 to 31 | 2.715 us | 3.415 us | 3.995 us |
+| f0_up | f0 code 31 to 54 | 3.89 us | 4.405 us | 5.18 us |
+| f0_up_back | f0 code 54 to 31 | 2.31 us | 2.47 us | 2.225 us |
+| f0_bit6 | f0 code 31 to 64 | 6.875 us | 7.135 us | 8.185 us |
+| f0_bit6_back | f0 code 64 to 31 | 3.385 us | 3.705 us | 2.91 us |
+| mode_lp | mode 1 to 0 | 0.27 us | 0.275 us | 0.265 us |
+| mode_bp | mode 0 to 1 | 0.245 us | 0.265 us | 0.245 us |
+| mode_ap | mode 1 to 4 | 0.92 us | 1.01 us | 0.46 us |
+| mode_ap_back | mode 4 to 1 | 0.765 us | 0.465 us | 1.745 us |
+| gain_3 | gain code 2 to 3 | 0.25 us | 0.255 us | 0.24 us |
+| gain_1 | gain code 3 to 1 | 0.295 us | 0.335 us | 0.27 us |
 | gain_0 | gain code 1 to 0 | 0.28 us | 0.32 us | 0.26 us |
-| gain_2 | gain code 0 to 2 | 0.245 us | 0.24 us | 0.24 us |
-| q_slice_b | Q code 7 to 15 | 5.815 us | 6.005 us | 5.095 us |
-| q_slice_c | Q code 15 to 16 | 8.395 us | 8.73 us | 7.56 us |
-| q_slice_c_back | Q code 16 to 15 | 7.17 us | 7.365 us | 6.15 us |
-| Worst f0 step (`settle_f0_us`) | | 6.875 us | 7.135 us | 8.195 us |
-| Worst mode step (`settle_mode_us`) | | 0.765 us | 1.005 us | 1.75 us |
-| Worst gain step (`settle_gain_us`) | | 0.295 us | 0.335 us | 0.265 us |
-| Worst Q step (`settle_q_us`) | | 8.395 us | 8.73 us | 7.56 us |
-| Worst step (`settle_us`) | | 8.395 us | 8.73 us | 8.195 us |
-| Run time | | 385 s | 358 s | 312 s |
+| gain_2 | gain code 0 to 2 | 0.245 us | 0.245 us | 0.24 us |
+| q_slice_b | Q code 7 to 15 | 5.81 us | 5.985 us | 5.105 us |
+| q_slice_c | Q code 15 to 16 | 8.39 us | 8.7 us | 7.55 us |
+| q_slice_c_back | Q code 16 to 15 | 7.16 us | 7.36 us | 6.16 us |
+| Worst f0 step (`settle_f0_us`) | | 6.875 us | 7.135 us | 8.185 us |
+| Worst mode step (`settle_mode_us`) | | 0.92 us | 1.01 us | 1.745 us |
+| Worst gain step (`settle_gain_us`) | | 0.295 us | 0.335 us | 0.27 us |
+| Worst Q step (`settle_q_us`) | | 8.39 us | 8.7 us | 7.55 us |
+| Worst step (`settle_us`) | | 8.39 us | 8.7 us | 8.185 us |
 
 A mode or gain step leaves the loop's currents untouched, so it settles near the floor of the method. The steps into and out of all-pass, which switch OTA5's tails, are the slowest of these (up to 1.75 us, leaving all-pass at ff_hot). An f0 step takes far longer, because it waits for the bias currents of the OTAs rather than for the filter's own response. The slowest f0 step sets bit 6 (31 to 64). The gates of the 64 newly enabled units in each DAC copy, parked at vdd while the bit was off, are then connected to the DAC rail and must be pulled down through it. The Q steps that switch gm1 slice c are the slowest of all at tt and ss_cold. When slice c turns on, the Q DAC current is shared among three ib nodes instead of two, and each node, which carries the tail gates of a gm1 slice and an OTA4 segment, must move to its new voltage on that current.
 
-For the schedule's tones the worst step takes 8.73 us (q_slice_c at ss_cold), which is longer than the start-up of every OTA tail after a supply ramp (bench `startup`). You should wait at least that long after a code, gain or mode change before you rely on the output. A tone near f0 settles more slowly after an f0 step and after leaving all-pass.
+For the schedule's tones the worst step takes 8.7 us (q_slice_c at ss_cold), which is longer than the start-up of every OTA tail after a supply ramp (bench `startup`). You should wait at least that long after a code, gain or mode change before you rely on the output. A tone near f0 settles more slowly after an f0 step and after leaving all-pass.
